@@ -1,0 +1,24 @@
+* written by `python3 -m kulpumpsizer netlist` from design/negpump.json; do not edit
+.subckt negpump_core VDD VSS VNEG TA TB SPA SPB SNA SNB
+
+* flying capacitors
+XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=14
+XCB NB TB sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=14
+
+* switches
+XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=4
+XMPB NB GPB VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=4
+XMNA NA GNA VNEG VNEG sky130_fd_pr__nfet_01v8 W=2 L=0.3 m=4
+XMNB NB GNB VNEG VNEG sky130_fd_pr__nfet_01v8 W=2 L=0.3 m=4
+
+* gate shifters
+XCPA GPA SPA sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCPB GPB SPB sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCNA GNA SNA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCNB GNB SNB sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMCPA GPA GPB VSS VSS sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 m=2
+XMCPB GPB GPA VSS VSS sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 m=2
+XMCNA GNA GNB VNEG VNEG sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 m=2
+XMCNB GNB GNA VNEG VNEG sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 m=2
+
+.ends negpump_core

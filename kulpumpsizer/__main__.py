@@ -1,0 +1,3 @@
+from kulpumpsizer.cli import main
+
+raise SystemExit(main())

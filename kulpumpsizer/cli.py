@@ -1,0 +1,44 @@
+import argparse
+import sys
+
+from kulpumpsizer.design import DesignError
+
+
+def _netlist(args):
+    from kulpumpsizer import netlist
+
+    for path in netlist.write_all(args.design, args.out):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from kulpumpsizer.layout import build
+
+    for path in build.write_all(args.design, args.out):
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kulpumpsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="write the cell netlists")
+    netlist.add_argument("--design", default="design/negpump.json")
+    netlist.add_argument("--out", default="cells")
+    netlist.set_defaults(run=_netlist)
+
+    layout = commands.add_parser("layout", help="draw the cells as GDS")
+    layout.add_argument("--design", default="design/negpump.json")
+    layout.add_argument("--out", default="build/gds")
+    layout.set_defaults(run=_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except DesignError as error:
+        print(f"kulpumpsizer: error: {error}", file=sys.stderr)
+        return 2
+    except RuntimeError as error:
+        print(f"kulpumpsizer: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,33 @@
+import pathlib
+
+from kulpumpsizer import design as design_file
+from kulpumpsizer.layout import core, tech
+
+GENERATOR = "python3 -m kulpumpsizer layout"
+
+
+def draw(design):
+    """Every cell of the macro drawn so far, each in a layout of its own."""
+    layout = tech.new_layout()
+    block = core.negpump_core(layout, design)
+    return {"negpump_core": (layout, block)}
+
+
+def write_all(design_path, out_dir):
+    """Write one GDS for each cell, or nothing when the design or kit can't be used."""
+    design = design_file.load(design_path)
+    design_file.kit_path(design["kit"])
+    drawn = draw(design)
+
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, (layout, block) in drawn.items():
+        target = out_dir / f"{name}.gds"
+        partial = out_dir / f"{name}.gds.partial"
+        options = tech.db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(str(partial), options)
+        partial.replace(target)
+        written.append(target)
+    return written

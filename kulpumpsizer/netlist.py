@@ -1,0 +1,98 @@
+import pathlib
+
+from kulpumpsizer import design as design_file
+
+GENERATOR = "python3 -m kulpumpsizer netlist"
+
+CORE_PORTS = ("VDD", "VSS", "VNEG", "TA", "TB", "SPA", "SPB", "SNA", "SNB")
+
+# drain gate source body of each device in the core
+CORE_DEVICES = {
+    "MPA": ("NA", "GPA", "VSS", "VSS"),
+    "MPB": ("NB", "GPB", "VSS", "VSS"),
+    "MNA": ("NA", "GNA", "VNEG", "VNEG"),
+    "MNB": ("NB", "GNB", "VNEG", "VNEG"),
+    "MCPA": ("GPA", "GPB", "VSS", "VSS"),
+    "MCPB": ("GPB", "GPA", "VSS", "VSS"),
+    "MCNA": ("GNA", "GNB", "VNEG", "VNEG"),
+    "MCNB": ("GNB", "GNA", "VNEG", "VNEG"),
+}
+
+# top plate first, bottom plate on the driven side
+CORE_CAPS = {
+    "CA": ("NA", "TA"),
+    "CB": ("NB", "TB"),
+    "CPA": ("GPA", "SPA"),
+    "CPB": ("GPB", "SPB"),
+    "CNA": ("GNA", "SNA"),
+    "CNB": ("GNB", "SNB"),
+}
+
+
+def _value(number):
+    return f"{number:.6g}"
+
+
+def _mos(name, nodes, entry):
+    model = design_file.KIT_DEVICES[entry["device"]]
+    finger = entry["w_um"] / entry["fingers"]
+    line = f"X{name} {' '.join(nodes)} {model} W={_value(finger)} L={_value(entry['l_um'])}"
+    if entry["fingers"] > 1:
+        line += f" m={entry['fingers']}"
+    return line
+
+
+def _mim(name, nodes, width, length, count=1):
+    line = f"X{name} {' '.join(nodes)} {design_file.MIM} W={_value(width)} L={_value(length)}"
+    if count > 1:
+        line += f" m={count}"
+    return line
+
+
+def core(design, source="design/negpump.json"):
+    devices = {**design["switches"], **design["clamps"]}
+    flying = design["flying"]
+    lines = [
+        f"* written by `{GENERATOR}` from {source}; do not edit",
+        f".subckt negpump_core {' '.join(CORE_PORTS)}",
+        "",
+        "* flying capacitors",
+        _mim("CA", CORE_CAPS["CA"], flying["unit_um"], flying["unit_um"], flying["units"]),
+        _mim("CB", CORE_CAPS["CB"], flying["unit_um"], flying["unit_um"], flying["units"]),
+        "",
+        "* switches",
+    ]
+    lines += [_mos(name, CORE_DEVICES[name], devices[name]) for name in design_file.SWITCHES]
+    lines += ["", "* gate shifters"]
+    for name in design_file.COUPLING:
+        size = design["coupling"][name]
+        lines.append(_mim(name, CORE_CAPS[name], size["w_um"], size["l_um"]))
+    lines += [_mos(name, CORE_DEVICES[name], devices[name]) for name in design_file.CLAMPS]
+    lines += ["", ".ends negpump_core", ""]
+    return "\n".join(lines)
+
+
+def write_all(design_path, out_dir):
+    """Write every cell netlist, or nothing when the design or kit can't be used."""
+    design = design_file.load(design_path)
+    design_file.kit_path(design["kit"])
+    texts = {"negpump_core.spice": core(design, source=_display(design_path))}
+
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        target = out_dir / name
+        partial = target.with_suffix(".spice.partial")
+        partial.write_text(text)
+        partial.replace(target)
+        written.append(target)
+    return written
+
+
+def _display(path):
+    path = pathlib.Path(path)
+    try:
+        return str(path.resolve().relative_to(pathlib.Path.cwd().resolve()))
+    except ValueError:
+        return path.name

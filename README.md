@@ -1,0 +1,35 @@
+# kulpumpsizer
+
+kulpumpsizer sizes, netlists and draws on-chip cross-coupled charge pumps on the SKY130 kit. Its first product is `negpump`, a -1X negative-rail pump for 1.8 V supplies built from nfet_01v8 in deep n-well, pfet_01v8 and cap_mim_m3_1. This release draws the pump core, `negpump_core`: the two flying capacitors as one common-centroid MIM array, the four switches, and the gate shifters with their clamp pairs.
+
+## Setup and test
+
+On a fresh machine, from the repository's root:
+
+    make
+    make test
+
+`make` installs the Python packages the tool imports (numpy, scipy, pandas, matplotlib, pytest, klayout) with pip, then writes every netlist under build/cells and every layout under build/gds from design/negpump.json. `make test` runs pytest and then `signoff run signoff/negpump.toml`. `make cells` refreshes the committed netlists in cells/ from the design.
+
+## Tools needed
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification table |
+| magic, netgen | called by signoff for DRC, extraction and LVS |
+| klayout (the klayout.db module and the program) | layout generators, and the kit's DRC deck run by signoff |
+| ngspice | simulation of the benches |
+| the sky130A kit under $PDK_ROOT | models, rule decks and Magic's technology file |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints at the end. No package had to be replaced.
+
+## Layout
+
+| path | content |
+|---|---|
+| kulpumpsizer/ | the Python package: design file, netlist writer, area model, layout generators and router |
+| design/negpump.json | the macro's sizes, a source file until the sizing tool writes it |
+| cells/ | cell netlists, written by `make cells` and compared with fresh ones by signoff |
+| signoff/ | negpump.toml, the locked negpump.limits.toml, and pending |
+| doc/ | reference manual pages, the design review and recorded runs |
+| tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere, tests/faults the planted faults |
