@@ -26,7 +26,8 @@ with Variable Voltage Gain*.
        and a ring of full dummy units the macro takes 81,700 to 84,500 um2 against 80,000.
      - Units of 30 by 30 um with no capm side over 40 um, narrow dummy strips, and the output
        array on one VSS plate at capm.2a spacing. The budget is about 67,000 um2.
-     - area model tests; DRC of the generated array: with the pump core layout
+     - area model tests, the area model against the drawn flying array, and DRC of
+       negpump_core in ``signoff run``
      - covered now
    * - R2
      - The slowest-corner frequency is not backed by a bias
@@ -45,8 +46,9 @@ with Variable Voltage Gain*.
        and about 120 on 2.
      - About 60 large MIM units, a .ic start near steady state, narrow fault builds, and the
        budget rewritten from a timed run.
-     - timed runs recorded in doc/runs.rst
-     - covered now
+     - one timed whole ``signoff run`` and the extraction time of negpump_core, in
+       :doc:`runs`; the mismatch budget is timed with the load bench
+     - partly covered now
    * - R4
      - The MIM bottom plate is missing from the model
      - serious
@@ -55,8 +57,9 @@ with Variable Voltage Gain*.
        efficiency of equation (6) misses ngspice by 16 to 46%.
      - alpha and the routing parasitics are taken from ``signoff extract`` of the generated
        arrays, and the budgets are rewritten.
-     - extraction run recorded in doc/runs.rst
-     - covered now
+     - bottom-plate capacitance from ``signoff extract`` of negpump_core, in :doc:`runs`; the
+       pytest holding alpha to it comes with the device table
+     - partly covered now
    * - R5
      - The no-load figure includes the load current
      - serious

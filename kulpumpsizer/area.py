@@ -30,8 +30,14 @@ MIM_MODEL = {
     "high": (2.23, 0.245),
 }
 
-# plate trunks around the array
-ACCESS_MARGIN = 7.0
+# plate trunks on the left and right of an array (5 um trunk and 1 um clearance), and the
+# via3 ties of the dummy strip above and below it
+SIDE_MARGIN = 6.0
+END_MARGIN = 0.3
+
+# a bottom plate reaching past its capm for a via2 row (0.15 clearance, 0.2 cut, 0.085 enclosure)
+# keeps capm.11 from the next row, so rows with bottom-plate access sit further apart
+ACCESS_DROP = 0.435
 
 
 def _length(value, name):
@@ -107,40 +113,48 @@ def unit_pitch(unit, same_plate, step=GAP_STEP):
     return round(unit + planned_gap(same_plate, step), 3)
 
 
-def array_size(rows, columns, unit, gap, same_plate=False, dummy=2.0, margin=ACCESS_MARGIN):
+def row_gap(gap, access=True):
+    """Edge spacing in um between rows of units whose bottom plates reach down for a via2 row."""
+    if not access:
+        return gap
+    return round(max(gap, ACCESS_DROP + UNRELATED_MET3_SPACE), 3)
+
+
+def array_size(rows, columns, unit, gap, same_plate=False, dummy=2.0, access=True,
+               side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
     """Outline (width, height) in um of a rows by columns array of square units.
 
     Going outwards from the units the outline holds a dummy capm strip of width dummy
-    at the same gap (none when dummy is 0), the met3 enclosure of capm.3 and the access
-    margin on every side. Width runs along the columns.
-
-    The units, gaps, strip and enclosure follow the rules exactly. The strip must be split
-    into pieces no longer than 40 um, which leaves the outline unchanged. The default
-    margin of 7 um is an estimate. It stands for the met3 and met4 trunks that gather the
-    plates around the array and their spacing to the outer capm, and was fitted to the
-    planned 35,000 um2 of the 4 by 7 flying array rather than taken from a drawn array.
-    Nothing is added inside the array for bottom-plate connections, so a layout that
-    widens the inner gaps to reach the plates comes out larger than this figure.
+    at the same gap (none when dummy is 0), the met3 enclosure of capm.3, and a margin:
+    side_margin left and right for the plate trunks, end_margin above and below for the
+    ties of the dummy strip. With access, rows sit row_gap() apart so that each bottom
+    plate can reach its via2 row. Width runs along the columns. The strip is split into
+    pieces no longer than 40 um, which leaves the outline unchanged.
     """
     rows = _count(rows, "rows")
     columns = _count(columns, "columns")
     check_unit(unit, unit)
     gap = check_gap(gap, same_plate)
+    if not isinstance(access, bool):
+        raise TypeError(f"access must be True or False, not {access!r}")
     dummy = _length(dummy, "dummy")
-    margin = _length(margin, "margin")
+    side_margin = _length(side_margin, "side_margin")
+    end_margin = _length(end_margin, "end_margin")
     if dummy < 0 or 0 < dummy < CAPM_WIDTH_MIN - 1e-9:
         raise ValueError(f"dummy strip {dummy} um must be 0 or at least {CAPM_WIDTH_MIN} um (capm.1)")
-    if margin < 0:
-        raise ValueError(f"margin must not be negative, not {margin}")
-
-    ring = (gap + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE + margin
-    width = columns * unit + (columns - 1) * gap + 2 * ring
-    height = rows * unit + (rows - 1) * gap + 2 * ring
+    if side_margin < 0 or end_margin < 0:
+        raise ValueError(f"margins must not be negative, not {side_margin} and {end_margin}")
+    vertical = row_gap(gap, access)
+    strip_x = (gap + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE
+    strip_y = (vertical + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE
+    width = columns * unit + (columns - 1) * gap + 2 * (strip_x + side_margin)
+    height = rows * unit + (rows - 1) * vertical + 2 * (strip_y + end_margin)
     return round(width, 3), round(height, 3)
 
 
-def array_area(rows, columns, unit, gap, same_plate=False, dummy=2.0, margin=ACCESS_MARGIN):
-    width, height = array_size(rows, columns, unit, gap, same_plate, dummy, margin)
+def array_area(rows, columns, unit, gap, same_plate=False, dummy=2.0, access=True,
+               side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
+    width, height = array_size(rows, columns, unit, gap, same_plate, dummy, access, side_margin, end_margin)
     return round(width * height, 2)
 
 

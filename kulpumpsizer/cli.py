@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from kulpumpsizer.design import DesignError
+from kulpumpsizer.extracted import ExtractedError
 
 
 def _netlist(args):
@@ -18,6 +19,18 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def _parasitics(args):
+    from kulpumpsizer import extracted
+
+    pairs = extracted.coupling(args.netlist)
+    print("| net | to ground (fF) | largest couplings (fF) |")
+    print("|---|---|---|")
+    for net in args.net:
+        ground, others = extracted.net_total(pairs, net, grounds=args.ground)
+        largest = ", ".join(f"{name} {value:.1f}" for name, value in list(others.items())[:3])
+        print(f"| {net} | {ground:.1f} | {largest} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulpumpsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,10 +45,16 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
 
+    parasitics = commands.add_parser("parasitics", help="wiring capacitance of nets in an extracted netlist")
+    parasitics.add_argument("netlist")
+    parasitics.add_argument("--net", action="append", required=True)
+    parasitics.add_argument("--ground", action="append", default=["VSS", "0"])
+    parasitics.set_defaults(run=_parasitics)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except DesignError as error:
+    except (DesignError, ExtractedError) as error:
         print(f"kulpumpsizer: error: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

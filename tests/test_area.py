@@ -64,7 +64,10 @@ def test_garbled_counts(rows, columns):
         area.array_size(rows, columns, 30.0, 1.5)
 
 
-@pytest.mark.parametrize("keywords", [{"dummy": 0.5}, {"dummy": -2.0}, {"margin": -1.0}, {"margin": "7"}])
+@pytest.mark.parametrize("keywords", [
+    {"dummy": 0.5}, {"dummy": -2.0}, {"side_margin": -1.0}, {"side_margin": "7"},
+    {"end_margin": -0.005}, {"access": "yes"},
+])
 def test_garbled_ring(keywords):
     with pytest.raises((ValueError, TypeError)):
         area.array_size(4, 7, 30.0, 1.5, **keywords)
@@ -97,18 +100,24 @@ def test_unit_pitch():
 
 def test_flying_array_area():
     width, height = area.array_size(4, 7, 30.0, 1.5)
-    assert width == pytest.approx(7 * 30 + 6 * 1.5 + 2 * (1.5 + 2.0 + 0.14 + area.ACCESS_MARGIN))
-    assert height == pytest.approx(4 * 30 + 3 * 1.5 + 2 * (1.5 + 2.0 + 0.14 + area.ACCESS_MARGIN))
-    assert area.array_area(4, 7, 30.0, 1.5) == pytest.approx(35000, rel=0.03)
+    assert width == pytest.approx(7 * 30 + 6 * 1.5 + 2 * (1.5 + 2.0 + 0.14 + area.SIDE_MARGIN))
+    assert height == pytest.approx(4 * 30 + 3 * 1.775 + 2 * (1.775 + 2.0 + 0.14 + area.END_MARGIN))
+    assert area.array_area(4, 7, 30.0, 1.5) == pytest.approx(31870, rel=0.01)
+
+
+def test_row_gap_with_access():
+    assert area.row_gap(1.5) == pytest.approx(1.775)
+    assert area.row_gap(1.5, access=False) == pytest.approx(1.5)
+    assert area.row_gap(2.0) == pytest.approx(2.0)
 
 
 def test_output_array_area():
-    size = area.array_area(4, 5, 30.0, 0.9, same_plate=True, dummy=0)
+    size = area.array_area(4, 5, 30.0, 0.9, same_plate=True, dummy=0, access=False, side_margin=7.0, end_margin=7.0)
     assert size == pytest.approx(23000, rel=0.03)
 
 
 def test_area_without_margin_follows_rules():
-    width, height = area.array_size(1, 1, 30.0, 1.48, dummy=1.0, margin=0)
+    width, height = area.array_size(1, 1, 30.0, 1.48, dummy=1.0, access=False, side_margin=0, end_margin=0)
     assert width == pytest.approx(30 + 2 * (1.48 + 1.0 + 0.14))
     assert height == width
 
