@@ -137,8 +137,9 @@ with Variable Voltage Gain*.
 Second review
 -------------
 
-A later reader raised two more cases. Both were found by reading the plan, and neither was
-simulated.
+A later reader raised two more cases, both found by reading the plan. The first needs the
+phase generator, which is not built yet, so it was not simulated. The second was run on the
+pump core alone (see :doc:`runs`, section Start-up study of the core) and holds.
 
 Re-enable after a stopped clock
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -168,6 +169,12 @@ diffusion, the p-well and the deep n-well at VDD form an NPN. Most of the clampe
 and it can trigger latch-up. With VNEG shorted this repeats every cycle. The MOS model holds
 only a diode, so simulation credits that charge to VNEG.
 
+A start-up of negpump_core alone at ff, -40 C and 1.95 V, from VNEG at 0 V with ideal phases
+and no soft start, forward-biases MNA's p-well junction by 1.14 V and MPA's drain junction by
+1.02 V. With the plate drive and the nfet shifter inputs cut to 1.2 V, as a soft start would
+do, MNA's gate-source voltage stays at 1.48 V, well inside the stress limit, while the p-well
+junction still sees 0.92 V of forward bias. The stress row alone would pass this start-up.
+
 The rule adopted is that forward_max_v of the start-up and short benches must stay at or
 below 0.3 V at every corner. A project test holds the figure to this limit, and its report
 names the p-well junction of MNA and MNB and the drain junction of MPA and MPB.
@@ -192,5 +199,7 @@ names the p-well junction of MNA and MNB and the drain junction of MPA and MPB.
        simulated.
      - forward_max_v of the start-up and short benches at most 0.3 V at every corner, with
        the junctions named in the report.
-     - project test on forward_max_v of the start-up and short benches
-     - not built yet, pending row ``kulpumpsizer:case:forward_bias``
+     - project test on forward_max_v of the start-up and short benches; the core study of
+       :doc:`runs` shows the case
+     - holds; the soft start and its test are not built yet, pending row
+       ``kulpumpsizer:case:forward_bias``

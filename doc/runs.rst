@@ -88,3 +88,43 @@ of 1.5 um, because each bottom plate reaches 0.435 um past its capm for its via2
 still keep 1.34 um from the next row's capm (capm.11). The strip of about 10,000 um2 under the
 array holds the switches, clamps and coupling capacitors in a quarter of its length, and is
 where the plate drivers of negpump_phases are expected to go.
+
+Start-up study of the core
+--------------------------
+
+``make study`` runs negpump_core alone (cells/negpump_core.spice, no extraction) at ff, -40 C
+and 1.95 V, from VNEG, NA, NB and the gate nodes at 0 V, with 40 pF and 10 uA on VNEG. The
+phases are ideal pulse sources at 3.5 MHz with 10 ns of dead time, because the drivers and the
+phase generator are not built yet. The drive amplitude of TA, TB, SNA and SNB is the study's
+parameter. Forward bias is counted from the first 5 ns on, so that the step at time zero is
+left out. Each figure is the largest over 6 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - drive 1.95 V
+     - drive 1.2 V
+   * - VNEG above NA (p-well junction of MNA)
+     - 1.14 V
+     - 0.92 V
+   * - VNEG above NB (p-well junction of MNB)
+     - 0.96 V
+     - 0.72 V
+   * - NA above VSS (drain junction of MPA)
+     - 1.02 V
+     - 0.73 V
+   * - NB above VSS (drain junction of MPB)
+     - 1.33 V
+     - 1.01 V
+   * - gate to NA of MNA
+     - 2.07 V
+     - 1.48 V
+   * - VNEG at 6 us
+     - -1.89 V
+     - -1.14 V
+
+Both forward-bias figures of the second review's case 2 hold: lowering the drive takes MNA
+inside the 2.05 V stress limit but leaves every junction well past 0.3 V. The ngspice models
+carry only the junction diodes, so the NPN that the p-well junction turns on is not in these
+figures.
