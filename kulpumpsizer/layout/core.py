@@ -46,16 +46,13 @@ def _centre(port):
     return snap(centre.x), snap(centre.y)
 
 
-def _drop(cell, port, track_y, metal="met3", x=None):
-    """Lift a device port to `metal`, run down (or up) to a met2 track and land on it."""
+def _drop(cell, port, track_y):
+    """Lift a device port to met3, run down to a met2 track and land on it."""
     px, py = _centre(port)
-    if x is not None:
-        px = x
-    if port.layer != metal:
-        router.stack(cell, port.layer, metal, _landing(px, py))
-    router.wire(cell, metal, (px, py), (px, track_y), router.WIDTH[metal])
-    if metal != "met2":
-        router.stack(cell, "met2", metal, _landing(px, track_y))
+    if port.layer != "met3":
+        router.stack(cell, port.layer, "met3", _landing(px, py))
+    router.wire(cell, "met3", (px, py), (px, track_y), router.WIDTH["met3"])
+    router.stack(cell, "met2", "met3", _landing(px, track_y))
     return px
 
 
@@ -157,14 +154,13 @@ def negpump_core(layout, design):
     gate_nets = ("GPA", "GPB", "GNA", "GNB")
     tracks = {net: snap(cap_top + 3.5 + index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
     device_bottom = snap(tracks[gate_nets[-1]] + 2.0)
-    left_edge = 6.0 + 3.0
+    left_edge = snap(array.ports["TA"].box.right + 4.0)
     wells_placed, devices = _device_row(layout, cell, design, left_edge, device_bottom)
     device_top = snap(max(placed.box().top for placed in wells_placed.values()))
     channel_nb = snap(device_top + 2.0)
     channel_na = snap(device_top + 4.0)
     array_bottom = snap(device_top + 6.5)
     flying_array = Placed(cell, array, 0, array_bottom)
-    width = flying_array.box().width()
 
     # coupling caps in one row under the wells
     placed_caps = {}
