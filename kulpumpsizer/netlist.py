@@ -1,6 +1,7 @@
 import pathlib
 
 from kulpumpsizer import design as design_file
+from kulpumpsizer.layout import mos as mos_layout
 
 GENERATOR = "python3 -m kulpumpsizer netlist"
 
@@ -36,7 +37,11 @@ def _value(number):
 def _mos(name, nodes, entry):
     model = design_file.KIT_DEVICES[entry["device"]]
     finger = entry["w_um"] / entry["fingers"]
+    # every device is drawn as one half of an ABBA pair, A for the names ending in A
+    owners = [owner for owner in mos_layout.abba(entry["fingers"]) for _ in range(2)]
+    junction = mos_layout.diffusion(finger, owners)[name[-1]]
     line = f"X{name} {' '.join(nodes)} {model} W={_value(finger)} L={_value(entry['l_um'])}"
+    line += "".join(f" {key}={_value(junction[key])}" for key in ("ad", "as", "pd", "ps"))
     if entry["fingers"] > 1:
         line += f" m={entry['fingers']}"
     return line

@@ -36,7 +36,8 @@ def test_core_netlist_devices():
     assert names == ["XCA", "XCB", "XMPA", "XMPB", "XMNA", "XMNB",
                      "XCPA", "XCPB", "XCNA", "XCNB", "XMCPA", "XMCPB", "XMCNA", "XMCNB"]
     assert "XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=14" in lines
-    assert "XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=4" in lines
+    assert ("XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3"
+            " ad=0.84 as=1.275 pd=6.28 ps=9.425 m=4") in lines
     assert ".subckt negpump_core VDD VSS VNEG TA TB SPA SPB SNA SNB" in text
 
 

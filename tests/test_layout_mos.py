@@ -111,3 +111,42 @@ def test_pair_order_is_common_centroid():
         assert len(a) == len(b)
         assert sum(a) == sum(b)
     assert mos.abba(4) == list("ABBA")
+
+
+def test_diffusion_by_hand():
+    owners = [owner for owner in mos.abba(4) for _ in range(2)]
+    junction = mos.diffusion(6, owners)
+
+    # drain columns of 0.28 um split between two fingers, end source columns of 0.285 um
+    assert junction["A"]["ad"] == pytest.approx(6 * 0.14)
+    assert junction["A"]["pd"] == pytest.approx(6 + 0.28)
+    assert junction["A"]["as"] == pytest.approx((2 * 6 * 0.285 + 2 * 6 * 0.14) / 4)
+    assert junction["B"]["as"] == pytest.approx(6 * 0.14)
+    assert junction["B"]["ps"] == pytest.approx(6 + 0.28)
+
+
+@pytest.mark.parametrize("kind, w, fingers", [("pfet", 24, 4), ("nfet", 1, 2)])
+def test_diffusion_matches_drawn_pair(kind, w, fingers):
+    layout = tech.new_layout()
+    block = mos.mos_pair(layout, kind, w=w, l=0.3, fingers=fingers, well=False)
+    diff = db.Region(block.cell.begin_shapes_rec(tech.layer(layout, "diff")))
+    poly = db.Region(block.cell.begin_shapes_rec(tech.layer(layout, "poly")))
+    pieces = sorted((diff - poly).each_merged(), key=lambda piece: piece.bbox().left)
+    drains = pieces[1::2]
+
+    owners = [owner for owner in mos.abba(fingers) for _ in range(2)]
+    junction = mos.diffusion(w / fingers, owners)
+    area = sum(fingers * (entry["ad"] + entry["as"]) for entry in junction.values())
+    drain_area = sum(fingers * entry["ad"] for entry in junction.values())
+    perimeter = sum(fingers * (entry["pd"] + entry["ps"]) for entry in junction.values())
+    um2 = layout.dbu ** 2
+    assert len(pieces) == 2 * fingers + 1
+    assert area == pytest.approx(sum(piece.area() for piece in pieces) * um2)
+    assert drain_area == pytest.approx(sum(piece.area() for piece in drains) * um2)
+    assert perimeter == pytest.approx(sum(piece.perimeter() for piece in pieces) * layout.dbu)
+
+
+@pytest.mark.parametrize("finger, owners", [(6, []), (0, ["A", "A"]), (-1, ["A"])])
+def test_diffusion_rejects_garbled_input(finger, owners):
+    with pytest.raises(ValueError):
+        mos.diffusion(finger, owners)

@@ -100,6 +100,34 @@ def check_size(kind, w, l, fingers, even=False):
     return finger, length
 
 
+def diffusion(finger, owners):
+    """Source and drain area and perimeter of one finger of each owner, in um2 and um.
+
+    Columns lie as draw_fingers draws them. A column shared by two gates is
+    split evenly between them and its perimeter includes the gate edges, as
+    Magic's extraction books it. Each owner gets the mean of its fingers.
+    """
+    if not owners or not finger > 0:
+        raise ValueError(f"diffusion needs gates and a positive finger width, not {owners!r} and {finger!r}")
+    inner = 2 * tech.RULES["licon_gate_space"] + tech.RULES["licon"]
+    end = tech.RULES["diff_licon_enclosure_end"] + tech.RULES["licon"] + tech.RULES["licon_gate_space"]
+    columns = len(owners) + 1
+    widths = [end if index in (0, columns - 1) else inner for index in range(columns)]
+    sharing = [1 if index in (0, columns - 1) else 2 for index in range(columns)]
+    totals = {}
+    for gate, owner in enumerate(owners):
+        entry = totals.setdefault(owner, {"fingers": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        entry["fingers"] += 1
+        for index in (gate, gate + 1):
+            side = "d" if index % 2 else "s"
+            entry["a" + side] += finger * widths[index] / sharing[index]
+            entry["p" + side] += 2 * (finger + widths[index]) / sharing[index]
+    return {
+        owner: {key: entry[key] / entry["fingers"] for key in ("ad", "as", "pd", "ps")}
+        for owner, entry in totals.items()
+    }
+
+
 def draw_fingers(kind, finger, length, owners, well):
     """Draw a row of gates; owners gives 'A' or 'B' for each gate.
 
