@@ -7,7 +7,7 @@ SETUP := build/setup.stamp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts cells test pytest signoff study clean
+.PHONY: all netlists layouts cells test pytest signoff study $(STUDIES:%=study-%) clean
 
 all: netlists layouts
 
@@ -38,17 +38,37 @@ pytest: all
 signoff: all
 	signoff run signoff/negpump.toml
 
-# core alone from VNEG at 0 V at ff, -40 C, 1.95 V, with full and reduced drive
+# studies of the core alone with ideal phases, one folder a run
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-study: cells/negpump_core.spice benches/study/core_startup.sp
-	mkdir -p build/study
-	for drive in 1.95 1.2; do \
-		sed -e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" -e "s|^.param drive = .*|.param drive = $$drive|" \
-			benches/study/core_startup.sp > build/study/core_startup_$$drive.sp; \
-		(cd build/study && ngspice -b core_startup_$$drive.sp > core_startup_$$drive.out 2>&1); \
-		test "$$(grep -c '_v *=' build/study/core_startup_$$drive.out)" -eq 6 || exit 1; \
-		echo "drive = $$drive V"; grep '_v *=' build/study/core_startup_$$drive.out; \
-	done
+EXTRACTED := build/extracted/negpump_core.spice
+
+# run name, deck, .param overrides, core netlist
+define study_run
+	mkdir -p build/study/$(1)
+	sed -e "s|@ROOT@/cells/negpump_core.spice|$(CURDIR)/$(or $(4),cells/negpump_core.spice)|" \
+		-e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" \
+		$(foreach setting,$(3),-e "s|^\.param $(word 1,$(subst =, ,$(setting))) = .*|.param $(subst =, = ,$(setting))|") \
+		benches/study/$(2).sp > build/study/$(1)/$(2).sp
+	cd build/study/$(1) && ngspice -b $(2).sp > $(2).out 2>&1
+	test "$$(grep -c '^meas ' benches/study/$(2).sp)" -eq "$$(grep -c '_v *= ' build/study/$(1)/$(2).out)"
+	@echo "$(1):"; grep '_v *= ' build/study/$(1)/$(2).out
+endef
+
+STUDIES := startup_full startup_reduced startup_extracted
+
+study: $(STUDIES:%=study-%)
+
+study-startup_full: cells/negpump_core.spice
+	$(call study_run,startup_full,core_startup,drive=1.95)
+
+study-startup_reduced: cells/negpump_core.spice
+	$(call study_run,startup_reduced,core_startup,drive=1.2)
+
+study-startup_extracted: $(EXTRACTED)
+	$(call study_run,startup_extracted,core_startup,drive=1.95,$(EXTRACTED))
+
+$(EXTRACTED): $(LAYOUTS) cells/negpump_core.spice
+	signoff extract signoff/negpump.toml negpump_core
 
 clean:
 	rm -rf build

@@ -170,10 +170,11 @@ and it can trigger latch-up. With VNEG shorted this repeats every cycle. The MOS
 only a diode, so simulation credits that charge to VNEG.
 
 A start-up of negpump_core alone at ff, -40 C and 1.95 V, from VNEG at 0 V with ideal phases
-and no soft start, forward-biases MNA's p-well junction by 1.14 V and MPA's drain junction by
-1.02 V. With the plate drive and the nfet shifter inputs cut to 1.2 V, as a soft start would
-do, MNA's gate-source voltage stays at 1.48 V, well inside the stress limit, while the p-well
-junction still sees 0.92 V of forward bias. The stress row alone would pass this start-up.
+and no soft start, forward-biases MNA's p-well junction by 1.17 V and MPA's drain junction by
+1.65 V, with the junction areas of the drawn layout in the netlist. With the plate drive and the
+nfet shifter inputs cut to 1.2 V, as a soft start would do, MNA's gate-source voltage stays at
+1.44 V, well inside the stress limit, while the p-well junctions still see 0.75 V (MNA) and
+1.14 V (MNB) of forward bias. The stress row alone would pass this start-up.
 
 The rule adopted is that forward_max_v of the start-up and short benches must stay at or
 below 0.3 V at every corner. A project test holds the figure to this limit, and its report

@@ -1,9 +1,11 @@
 Recorded runs
 =============
 
-Every figure on this page comes from the commands shown, run on 2026-12-23 in the change that
-added the first pump core layout (design/negpump.json as committed with it), on an 8-core
-machine of the project's kind. Runs marked two cores were started under ``taskset -c 0,1``.
+Every figure on this page comes from the commands shown, run on 2026-12-23 on an 8-core machine
+of the project's kind, with design/negpump.json as committed. The times, capacitances and area
+were taken in the change that added the first pump core layout. The study figures were taken
+in the change that gave every MOS finger of the netlist its source and drain areas. Runs marked
+two cores were started under ``taskset -c 0,1``.
 
 Sign-off and extraction times
 -----------------------------
@@ -92,12 +94,15 @@ where the plate drivers of negpump_phases are expected to go.
 Start-up study of the core
 --------------------------
 
-``make study`` runs negpump_core alone (cells/negpump_core.spice, no extraction) at ff, -40 C
-and 1.95 V, from VNEG, NA, NB and the gate nodes at 0 V, with 40 pF and 10 uA on VNEG. The
-phases are ideal pulse sources at 3.5 MHz with 10 ns of dead time, because the drivers and the
-phase generator are not built yet. The drive amplitude of TA, TB, SNA and SNB is the study's
-parameter. Forward bias is counted from the first 5 ns on, so that the step at time zero is
-left out. Each figure is the largest over 6 us.
+``make study-startup_full study-startup_reduced study-startup_extracted`` runs negpump_core
+alone (benches/study/core_startup.sp) at ff, -40 C and 1.95 V, from VNEG, NA, NB and the gate
+nodes at 0 V, with 40 pF and 10 uA on VNEG. The phases are ideal pulse sources at 3.5 MHz with
+10 ns of dead time and 1 ns edges, because the drivers and the phase generator are not built
+yet. The drive amplitude of TA, TB, SNA and SNB is the study's parameter. Every MOS finger of
+the netlist carries the source and drain areas of the drawn layout, so the junction diodes
+conduct and clamp. Each figure is the largest over 6 us, counted from time zero, with the .ic
+matching every source at time zero. The extracted column simulates the netlist of ``signoff
+extract signoff/negpump.toml negpump_core`` in place of cells/negpump_core.spice.
 
 .. list-table::
    :header-rows: 1
@@ -105,26 +110,49 @@ left out. Each figure is the largest over 6 us.
    * - figure
      - drive 1.95 V
      - drive 1.2 V
+     - extracted, drive 1.95 V
    * - VNEG above NA (p-well junction of MNA)
-     - 1.14 V
-     - 0.92 V
+     - 1.17 V
+     - 0.75 V
+     - 1.15 V
    * - VNEG above NB (p-well junction of MNB)
-     - 0.96 V
-     - 0.72 V
+     - 1.45 V
+     - 1.14 V
+     - 1.45 V
    * - NA above VSS (drain junction of MPA)
-     - 1.02 V
-     - 0.73 V
+     - 1.65 V
+     - 1.18 V
+     - 1.64 V
    * - NB above VSS (drain junction of MPB)
-     - 1.33 V
-     - 1.01 V
+     - 1.20 V
+     - 0.75 V
+     - 1.18 V
+   * - VNEG above GNA or GNB (clamp drains)
+     - 0.15 V
+     - 0.14 V
+     - 0.14 V
+   * - GPA or GPB above VSS (clamp drains)
+     - 0.08 V
+     - 0.05 V
+     - 0.08 V
    * - gate to NA of MNA
-     - 2.07 V
-     - 1.48 V
+     - 1.91 V
+     - 1.44 V
+     - 1.77 V
    * - VNEG at 6 us
      - -1.89 V
      - -1.14 V
+     - -1.87 V
 
-Both forward-bias figures of the second review's case 2 hold: lowering the drive takes MNA
-inside the 2.05 V stress limit but leaves every junction well past 0.3 V. The ngspice models
+The worst forward bias falls on the first two edges, at 1 ns (TA rising and TB falling with
+NA and NB at rest) and at 144 ns (the next pair of edges, with VNEG still near 0 V). The ideal
+1 ns edge charges 25 pF through junctions of 1 to 3.4 um2, which is why the figures run past
+the usual 0.7 V of a diode. Both forward-bias figures of the second review's case 2 hold:
+lowering the drive to 1.2 V leaves every switch junction well past 0.3 V. The ngspice models
 carry only the junction diodes, so the NPN that the p-well junction turns on is not in these
-figures.
+figures. The schematic and the extracted netlist agree within 0.02 V on every junction.
+
+An earlier form of this study used a netlist with no source and drain areas, an .ic that left
+the sources at 0 V, and a 5 ns blanking interval. Its figures (1.14 V at the p-well of MNA and
+2.07 V from gate to NA) were differences between unclamped nodes and are replaced by the
+table above.
