@@ -7,7 +7,7 @@ SETUP := build/setup.stamp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts cells test pytest signoff study $(STUDIES:%=study-%) clean
+.PHONY: all netlists layouts cells test pytest signoff study clean
 
 all: netlists layouts
 
@@ -42,30 +42,62 @@ signoff: all
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 EXTRACTED := build/extracted/negpump_core.spice
 
-# run name, deck, .param overrides, core netlist
+# one study a line: its deck, then settings of .param lines, of the .lib section (lib) and of .temp (temp)
+STUDY_startup_full := core_startup drive=1.95
+STUDY_startup_reduced := core_startup drive=1.2
+STUDY_disable_held_p3 := core_disable idle=0 phase=3
+STUDY_disable_held_p4 := core_disable idle=0 phase=4
+STUDY_disable_high_p3 := core_disable idle=1 phase=3
+STUDY_disable_high_p4 := core_disable idle=1 phase=4
+STUDY_ramp_10u_off_low := core_vdd_ramp ramp=10u en=0 idle=0
+STUDY_ramp_10u_off_high := core_vdd_ramp ramp=10u en=0 idle=1
+STUDY_ramp_10u_on := core_vdd_ramp ramp=10u en=1
+STUDY_ramp_1u_off_low := core_vdd_ramp ramp=1u en=0 idle=0
+STUDY_ramp_1u_off_high := core_vdd_ramp ramp=1u en=0 idle=1
+STUDY_ramp_1u_on := core_vdd_ramp ramp=1u en=1
+STUDY_soft_ss_cold_full := core_soft_start mode=0
+STUDY_soft_ss_cold_tracking := core_soft_start mode=1
+STUDY_soft_ss_cold_ramp := core_soft_start mode=2
+STUDY_soft_ff_cold_full := core_soft_start lib=ff vdd=1.95 mode=0
+STUDY_soft_ff_cold_tracking := core_soft_start lib=ff vdd=1.95 mode=1
+STUDY_soft_ff_cold_ramp := core_soft_start lib=ff vdd=1.95 mode=2
+STUDY_short_ff_cold_rest := core_short start=0 mode=0
+STUDY_short_ff_cold_charged := core_short start=1 mode=0
+STUDY_short_ff_cold_charged_soft := core_short start=1 mode=1
+STUDY_short_ff_cold_rest_soft := core_short start=0 mode=1
+STUDY_short_ff_hot_rest := core_short temp=125 start=0 mode=0
+STUDY_short_ff_hot_charged := core_short temp=125 start=1 mode=0
+STUDY_short_ff_hot_charged_soft := core_short temp=125 start=1 mode=1
+STUDY_short_ff_hot_rest_soft := core_short temp=125 start=0 mode=1
+STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted
+
+setting_key = $(word 1,$(subst =, ,$(1)))
+setting_value = $(word 2,$(subst =, ,$(1)))
+line = $(if $(filter lib,$(call setting_key,$(1))),\.lib .* $(call setting_value,$(1)),$(if $(filter temp,$(call setting_key,$(1))),\.temp $(call setting_value,$(1)),\.param $(call setting_key,$(1)) = $(call setting_value,$(1))))
+edit = $(if $(filter lib,$(call setting_key,$(1))),s|^\.lib \(.*\) [a-z]*$$|.lib \1 $(call setting_value,$(1))|,$(if $(filter temp,$(call setting_key,$(1))),s|^\.temp .*|.temp $(call setting_value,$(1))|,s|^\.param $(call setting_key,$(1)) = .*|.param $(call setting_key,$(1)) = $(call setting_value,$(1))|))
+
+# run name, deck, settings, core netlist; every setting must land and every measurement must print
 define study_run
 	mkdir -p build/study/$(1)
 	sed -e "s|@ROOT@/cells/negpump_core.spice|$(CURDIR)/$(or $(4),cells/negpump_core.spice)|" \
 		-e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" \
-		$(foreach setting,$(3),-e "s|^\.param $(word 1,$(subst =, ,$(setting))) = .*|.param $(subst =, = ,$(setting))|") \
+		$(foreach setting,$(3),-e "$(call edit,$(setting))") \
 		benches/study/$(2).sp > build/study/$(1)/$(2).sp
+	$(foreach setting,$(3),grep -q "^$(call line,$(setting))$$" build/study/$(1)/$(2).sp &&) true
 	cd build/study/$(1) && ngspice -b $(2).sp > $(2).out 2>&1
-	test "$$(grep -c '^meas ' benches/study/$(2).sp)" -eq "$$(grep -c '_v *= ' build/study/$(1)/$(2).out)"
-	@echo "$(1):"; grep '_v *= ' build/study/$(1)/$(2).out
+	test "$$(grep -c '^ *meas ' benches/study/$(2).sp)" -eq "$$(grep -Ec '^[a-z0-9_]+ *= ' build/study/$(1)/$(2).out)"
+	@echo "$(1):"; grep -E '^[a-z0-9_]+ *= ' build/study/$(1)/$(2).out
 endef
 
-STUDIES := startup_full startup_reduced startup_extracted
-
+.SECONDEXPANSION:
 study: $(STUDIES:%=study-%)
 
-study-startup_full: cells/negpump_core.spice
-	$(call study_run,startup_full,core_startup,drive=1.95)
-
-study-startup_reduced: cells/negpump_core.spice
-	$(call study_run,startup_reduced,core_startup,drive=1.2)
-
-study-startup_extracted: $(EXTRACTED)
+study-startup_extracted: $(EXTRACTED) benches/study/core_startup.sp
 	$(call study_run,startup_extracted,core_startup,drive=1.95,$(EXTRACTED))
+
+study-%: cells/negpump_core.spice benches/study/$$(word 1,$$(STUDY_$$*)).sp
+	$(if $(STUDY_$*),,$(error no study named $*))
+	$(call study_run,$*,$(word 1,$(STUDY_$*)),$(wordlist 2,99,$(STUDY_$*)))
 
 $(EXTRACTED): $(LAYOUTS) cells/negpump_core.spice
 	signoff extract signoff/negpump.toml negpump_core

@@ -82,6 +82,12 @@ Sizes are those of design/negpump.json.
      - 1 / 0.3 um, 2 fingers
      - GNA to VNEG gated by GNB, and the reverse
 
+Each MOS finger in cells/negpump_core.spice carries the source and drain areas and perimeters
+of the drawn diffusion (ad, as, pd, ps), so that simulation of the schematic models the drain
+junctions. A drain column of 0.28 um is shared by two fingers of one device and each end
+column of 0.285 um is a source. The perimeters include the gate edges, as Magic books them.
+LVS does not compare these values.
+
 Layout
 ------
 
@@ -109,13 +115,54 @@ extraction on the written GDS.
 Rules for the parts still to come
 ---------------------------------
 
-Two cases of the second review (:doc:`design_review`) bind parts that are not built yet.
+The second review and the review of the adopted rules (:doc:`design_review`) bind parts that
+are not built yet. The runs behind them are the core studies of :doc:`runs`.
 
-- negpump_phases takes EN. It holds the switch-gate phases P3 and P4 low while EN is low, and
-  on enable it first turns on the switch pair that matches the present TA and TB levels,
-  before any drive edge. A re-enable bench starts with VNEG charged and the gate nodes leaked.
-- The largest forward bias of any well junction (forward_max_v) on the start-up and short
-  benches must stay at or below 0.3 V at every corner. The junctions at risk are the p-well
-  junction of MNA and MNB, whose NA or NB n+ diffusion, isolated p-well and deep n-well form a
-  parasitic NPN to VDD that the MOS model leaves out, and the drain junction of MPA and MPB
-  into their n-well.
+Enable and disable
+^^^^^^^^^^^^^^^^^^
+
+- negpump_phases takes EN. While EN is low it holds the switch-gate phases P3 and P4 low, so
+  every switch is off, and it holds both plates high (TA and TB at VDD). With both plates
+  high, NA and NB rest near VSS, above VNEG, while VNEG decays through its load.
+- EN is sampled by the phase state register at a half-period boundary. A disable completes
+  the half-period in progress before the idle state is entered, and an EN pulse shorter than
+  one half-period changes no phase.
+- On enable from the idle state, TA falls first, and only then does P4 rise (MNA and MPB on).
+  The sequence is fixed because the idle state is always the same.
+- A power-on reset holds EN low inside the macro until VDD is up, and TA and TB stay low while
+  VDD ramps. How the plates then reach the idle state without forward-biasing the MPA and MPB
+  drains is not settled yet.
+
+Junction forward bias
+^^^^^^^^^^^^^^^^^^^^^
+
+The largest forward bias of any junction (forward_max_v) must stay at or below 0.3 V at every
+corner on the start-up, disable, VDD-ramp, re-enable and short benches. The report names the
+junction and covers all eight:
+
+.. list-table::
+   :header-rows: 1
+
+   * - junction
+     - forward when
+     - parasitic device
+   * - drains of MNA and MNB in the isolated p-well
+     - NA or NB below VNEG
+     - NPN to the deep n-well at VDD
+   * - drains of MPA and MPB in the n-well
+     - NA or NB above VSS
+     - PNP to the substrate
+   * - drains of MCNA and MCNB in the isolated p-well
+     - GNA or GNB below VNEG
+     - NPN to the deep n-well at VDD
+   * - drains of MCPA and MCPB in the n-well
+     - GPA or GPB above VSS
+     - PNP to the substrate
+
+On the short bench the limit applies from one period after VNEG is shorted, and the first
+period is reported beside it. When the short hits, CA or CB holds the charge of a full swing,
+and it is passed through the p-well junction whatever the drive does.
+
+The soft start law is open. Neither a drive that tracks the output (|VNEG| + 0.25 V) nor a
+2 us time ramp keeps the junctions within 0.3 V against a 10 uA load, and full drive
+overstresses MPA during start-up (2.54 V from gate to drain at ff_cold).
