@@ -61,10 +61,17 @@ STUDY_soft_ss_cold_ramp := core_soft_start mode=2
 STUDY_soft_ff_cold_full := core_soft_start lib=ff vdd=1.95 mode=0
 STUDY_soft_ff_cold_tracking := core_soft_start lib=ff vdd=1.95 mode=1
 STUDY_soft_ff_cold_ramp := core_soft_start lib=ff vdd=1.95 mode=2
+STUDY_soft_ss_cold_plates := core_soft_start mode=1 gates=0
+STUDY_soft_ff_cold_plates := core_soft_start lib=ff vdd=1.95 mode=1 gates=0
+STUDY_soft_ff_cold_offset := core_soft_start lib=ff vdd=1.95 mode=1 offset=0.5
 STUDY_short_ff_cold_rest := core_short start=0 mode=0
 STUDY_short_ff_cold_charged := core_short start=1 mode=0
 STUDY_short_ff_cold_charged_soft := core_short start=1 mode=1
 STUDY_short_ff_cold_rest_soft := core_short start=0 mode=1
+STUDY_short_ff_cold_charged_plates := core_short start=1 mode=1 gates=0
+STUDY_short_ff_cold_rest_plates := core_short start=0 mode=1 gates=0
+STUDY_short_ff_hot_charged_plates := core_short temp=125 start=1 mode=1 gates=0
+STUDY_short_ff_hot_rest_plates := core_short temp=125 start=0 mode=1 gates=0
 STUDY_short_ff_hot_rest := core_short temp=125 start=0 mode=0
 STUDY_short_ff_hot_charged := core_short temp=125 start=1 mode=0
 STUDY_short_ff_hot_charged_soft := core_short temp=125 start=1 mode=1

@@ -155,7 +155,8 @@ start-up bench starts from VNEG at 0 V and does not show this.
 The phase generator takes EN as a result. It holds P3 and P4 low while EN is low, and on
 enable it first turns on the switch pair that matches the present TA and TB levels, before any
 drive edge. A re-enable bench, started with VNEG charged and the gate nodes leaked, is added
-with the start-up bench.
+with the start-up bench. The review of the adopted rules below (A1 and A2) replaced the
+matching pair by one idle state with both plates high and a fixed enable sequence.
 
 Forward bias of the well junctions
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -178,7 +179,9 @@ nfet shifter inputs cut to 1.2 V, as a soft start would do, MNA's gate-source vo
 
 The rule adopted is that forward_max_v of the start-up and short benches must stay at or
 below 0.3 V at every corner. A project test holds the figure to this limit, and its report
-names the p-well junction of MNA and MNB and the drain junction of MPA and MPB.
+names the p-well junction of MNA and MNB and the drain junction of MPA and MPB. The review below
+widened the report to all eight drain junctions (A5), added the disable and supply-ramp
+benches, and set the window of the short bench (A6).
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +207,101 @@ names the p-well junction of MNA and MNB and the drain junction of MPA and MPB.
        :doc:`runs` shows the case
      - holds; the soft start and its test are not built yet, pending row
        ``kulpumpsizer:case:forward_bias``
+
+Review of the adopted rules
+---------------------------
+
+The two rules above changed the plan, so a reader who had not written them tried to break
+them, by reasoning and by short runs of the pump core. Its decks were not kept. Every case
+that needed a run was run again with the core studies of :doc:`runs` (section Disable, supply
+ramp, soft start and short), with the junction areas of the drawn layout in the netlist, and
+the figures below come from those runs. The rules in :doc:`negpump_core`, section Rules for the
+parts still to come, were rewritten from these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 24 18
+
+   * - id
+     - case
+     - severity
+     - failing case and figure
+     - fix
+     - status
+   * - A1
+     - Disable with VNEG charged leaves one plate low.
+     - serious
+     - The plate left low keeps NA or NB near -1.9 V while VNEG decays through its load, so
+       the p-well junction of MNA or MNB reaches 0.50 V (disable_held_p3, disable_held_p4).
+       GNA and GNB also end 0.33 V below VNEG.
+     - Both plates go high while EN is low, which takes the plate junctions to 0.04 V or less
+       (disable_high_p3, disable_high_p4).
+     - rule adopted; GNA and GNB stay open (``kulpumpsizer:case:gate_nodes``) and the disable
+       bench is not written (``kulpumpsizer:bench:disable``)
+   * - A2
+     - The switch pair that matches TA and TB is undefined when both are at one level.
+     - serious
+     - Reasoned. After a disable or at power-on TA equals TB, so rule S1 names no pair.
+     - One idle state, both plates high, and a fixed enable sequence: TA falls, then P4
+       rises.
+     - rule adopted; not built (``kulpumpsizer:case:reenable``)
+   * - A3
+     - EN changes during a drive edge or a dead time.
+     - serious
+     - Reasoned. An EN taken straight into the phase logic can cut a plate edge short or leave
+       a switch gate at a stale level.
+     - EN is sampled by the phase state register at a half-period boundary, the pair comes
+       from that register, and a pulse shorter than one half-period changes nothing.
+     - rule adopted; not built (``kulpumpsizer:case:enable_timing``)
+   * - A4
+     - The supply ramps with the macro enabled or idle.
+     - serious
+     - With EN high during a 1 us ramp the p-well junctions reach 1.13 V, the MPA drain
+       1.27 V and MPA 2.39 V from gate to drain (ramp_1u_on). With EN low, plates that follow
+       VDD forward-bias the MPA and MPB drains by 0.91 to 0.98 V (ramp_10u_off_high,
+       ramp_1u_off_high), and SPA and SPB following VDD lift GPA and GPB 0.82 to 0.89 V above
+       VSS even with the plates low (ramp_10u_off_low, ramp_1u_off_low).
+     - A power-on reset holds EN low and the plates low while VDD ramps. The rise of GPA and
+       GPB and the way the plates then reach the idle state have no fix yet.
+     - open (``kulpumpsizer:case:vdd_ramp``)
+   * - A5
+     - The list of junctions at risk is incomplete.
+     - minor
+     - GNA and GNB below VNEG and GPA and GPB above VSS forward-bias too: 0.33 V on disable,
+       0.82 to 0.89 V in a supply ramp, 0.71 V in a short with the drive tracking on every
+       input.
+     - The forward-bias report covers all eight drain junctions of the core.
+     - fixed in the studies; the project test comes with the benches
+       (``kulpumpsizer:case:forward_bias``)
+   * - A6
+     - VNEG is shorted while the pump is charged.
+     - serious
+     - At full drive the p-well junctions reach 1.50 V and MPA 2.54 V in every period after
+       the short (short_ff_cold_charged). In the first period, the charge that CA or CB holds
+       forward-biases the p-well junction by 1.1 to 1.5 V in every variant.
+     - The short bench runs from rest and while running. The limit applies from one period
+       after the short, with the first period reported, and the soft start must pull the
+       plate drive down in a short.
+     - rule adopted; the short bench is not written (``kulpumpsizer:bench:short``)
+   * - A7
+     - Only a drive that tracks |VNEG| + 0.25 V can meet 0.3 V, and a time ramp cannot pass
+       the short.
+     - serious
+     - A 2 us time ramp of every drive gives 0.49 V (soft_ss_cold_ramp, soft_ff_cold_ramp)
+       and cannot react to a short. Tracking on the plates and the nfet shifter inputs never
+       starts against 10 uA (soft_ss_cold_tracking, soft_ff_cold_tracking, VNEG held at
+       +0.10 V with 0.45 V on the p-well junctions).
+     - The plate amplitude tracks |VNEG| + 0.25 V and the shifter inputs keep full swing:
+       0.26 V at most and start-up in 2.6 to 3.2 us (soft_ss_cold_plates,
+       soft_ff_cold_plates), 0.25 V from one period after a short (short_*_plates).
+     - rule adopted; the soft start is not built, and the cold corners only were run
+       (``kulpumpsizer:case:forward_bias``)
+   * - A8
+     - The start-up study measured node differences, not junction voltages.
+     - serious
+     - The netlist had no source and drain areas, so no junction conducted, the .ic left the
+       sources at 0 V and kicked the gates at time zero, and a 5 ns blanking interval hid the
+       first edge. The study reported 1.14 V and 2.07 V, which were not clamped figures.
+     - ad, as, pd and ps of every finger from the drawn diffusion, an .ic that matches every
+       source, no blanking. The extracted netlist agrees within 0.02 V (startup_extracted).
+     - fixed (tests ``test_diffusion_by_hand`` and ``test_diffusion_matches_drawn_pair``)

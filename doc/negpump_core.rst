@@ -163,6 +163,17 @@ On the short bench the limit applies from one period after VNEG is shorted, and 
 period is reported beside it. When the short hits, CA or CB holds the charge of a full swing,
 and it is passed through the p-well junction whatever the drive does.
 
-The soft start law is open. Neither a drive that tracks the output (|VNEG| + 0.25 V) nor a
-2 us time ramp keeps the junctions within 0.3 V against a 10 uA load, and full drive
-overstresses MPA during start-up (2.54 V from gate to drain at ff_cold).
+Soft start
+^^^^^^^^^^
+
+The plate drive amplitude follows the output, min(VDD, |VNEG| + 0.25 V), from the first edge
+after enable, while the shifter inputs of all four switches keep their full 0 to VDD swing.
+Started from VNEG at 0 V against 10 uA, this keeps every junction within 0.26 V and MPA within
+2.00 V from gate to drain at ss_cold and ff_cold, and VNEG reaches 90% of its final value in
+2.6 us (ss_cold) and 3.2 us (ff_cold). With VNEG shorted, the same law holds the junctions
+within 0.25 V from one period after the short.
+
+Applied to the nfet shifter inputs as well, the same law leaves the switches nearly off and
+the pump never starts against 10 uA. A 2 us time ramp of every drive forward-biases the
+junctions by 0.49 V, and full drive from the first edge overstresses MPA (2.54 V from gate to
+drain at ff_cold).

@@ -156,3 +156,238 @@ An earlier form of this study used a netlist with no source and drain areas, an 
 the sources at 0 V, and a 5 ns blanking interval. Its figures (1.14 V at the p-well of MNA and
 2.07 V from gate to NA) were differences between unclamped nodes and are replaced by the
 table above.
+
+Disable, supply ramp, soft start and short
+------------------------------------------
+
+Four more decks drive negpump_core alone from ideal sources, with 40 pF on VNEG. Each run is a
+target ``make study-NAME`` with the settings of its ``STUDY_NAME`` line in the Makefile, and
+``make -j8 study`` runs all of them in 54 s of wall time. Junction figures are the largest forward bias
+over the window named, positive when forward. MPA gate-drain is the largest of
+|GPA - NA|. Runs marked with a dash were not made.
+
+Disable (core_disable.sp, ff_hot, 190 kohm load). The pump starts near steady state at
+-1.9 V and is disabled halfway through P3 (p3) or P4 (p4). Every switch turns off, and the
+plates either hold their levels (held) or both go high (high). The window is the 30 us after
+the disable, in which VNEG decays to -0.20 V (held) or -0.05 V (high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VNEG above NA or NB
+     - NA or NB above VSS
+     - VNEG above GNA or GNB
+     - GPA or GPB above VSS
+   * - disable_held_p3, disable_held_p4
+     - 0.50 V
+     - 0.00 V
+     - 0.33 V
+     - 0.01 V
+   * - disable_high_p3, disable_high_p4
+     - 0.00 V
+     - 0.04 V
+     - 0.33 V
+     - 0.01 V
+
+Supply ramp (core_vdd_ramp.sp, ff_cold, 190 kohm load). VDD ramps from 0 to 1.95 V in 10 us
+or 1 us with every node at 0 V. With EN low, SPA and SPB follow VDD, SNA and SNB stay low,
+and the plates stay low (off_low) or follow VDD (off_high). With EN high (on), the pump runs
+from the start with every drive amplitude equal to the present VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VNEG above NA or NB
+     - NA or NB above VSS
+     - GPA or GPB above VSS
+     - MPA gate-drain
+   * - ramp_10u_off_low
+     - 0.00 V
+     - 0.00 V
+     - 0.82 V
+     - 0.82 V
+   * - ramp_10u_off_high
+     - 0.00 V
+     - 0.91 V
+     - 0.82 V
+     - 0.09 V
+   * - ramp_10u_on
+     - 0.26 V
+     - 0.75 V
+     - 0.63 V
+     - 1.95 V
+   * - ramp_1u_off_low
+     - 0.00 V
+     - 0.00 V
+     - 0.89 V
+     - 0.89 V
+   * - ramp_1u_off_high
+     - 0.00 V
+     - 0.98 V
+     - 0.89 V
+     - 0.09 V
+   * - ramp_1u_on
+     - 1.13 V
+     - 1.27 V
+     - 0.93 V
+     - 2.39 V
+
+The clamp drains of GNA and GNB stay within 0.18 V in every ramp, and MNA reaches 2.05 V from
+gate to drain in ramp_1u_on.
+
+Soft start (core_soft_start.sp, 10 uA current load, 10 us). From VNEG at 0 V, the amplitude
+of TA, TB, SNA and SNB is VDD (full), min(VDD, |VNEG| + 0.25 V) (tracking), or a linear ramp
+from 0.3 V to VDD over 2 us (ramp). The plates runs apply the tracking amplitude to TA and TB
+only and drive SNA and SNB from 0 to VDD. The t90 column is the time at which VNEG reaches 90%
+of its value at 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VNEG above NA or NB
+     - NA or NB above VSS
+     - MPA gate-drain
+     - VNEG at 10 us
+     - t90
+   * - soft_ss_cold_full
+     - 1.34 V
+     - 1.47 V
+     - 2.29 V
+     - -1.56 V
+     - 0.59 us
+   * - soft_ss_cold_tracking
+     - 0.48 V
+     - 0.25 V
+     - 1.72 V
+     - +0.11 V
+     - never
+   * - soft_ss_cold_ramp
+     - 0.49 V
+     - 0.41 V
+     - 1.85 V
+     - -1.56 V
+     - 2.02 us
+   * - soft_ss_cold_plates
+     - 0.26 V
+     - 0.25 V
+     - 1.72 V
+     - -1.56 V
+     - 2.59 us
+   * - soft_ff_cold_full
+     - 1.45 V
+     - 1.65 V
+     - 2.54 V
+     - -1.89 V
+     - 0.59 us
+   * - soft_ff_cold_tracking
+     - 0.45 V
+     - 0.25 V
+     - 1.99 V
+     - +0.10 V
+     - never
+   * - soft_ff_cold_ramp
+     - 0.49 V
+     - 0.43 V
+     - 2.14 V
+     - -1.89 V
+     - 2.02 us
+   * - soft_ff_cold_plates
+     - 0.25 V
+     - 0.25 V
+     - 2.00 V
+     - -1.89 V
+     - 3.16 us
+
+With the tracking amplitude on the plates alone, every junction stays within 0.26 V and the
+pump settles in 2.6 to 3.2 us, while MPA reaches 2.00 V from gate to drain on the first edge
+at ff_cold. With the tracking drive on the nfet shifter inputs as well, the switches barely
+turn on, and the 10 uA load holds VNEG above VSS,
+so its current flows through the p-well junctions. A larger offset starts the pump but raises
+the forward bias by about as much: soft_ff_cold_offset, with |VNEG| + 0.5 V, settles in
+1.44 us with 0.50 V on the p-well and n-well junctions and 2.21 V from MPA's gate to NA.
+
+Short (core_short.sp, ff, 10 ohm from VNEG to VSS, 190 kohm load, 6 us). The short is present
+from time zero with the pump at rest (rest), or applied a quarter period into P3 with the pump
+near -1.9 V (charged). The drive is full, or tracking as above (soft). First is the period that
+follows the event, and later is the rest of the run. The plates runs apply the tracking
+amplitude to TA and TB only, as in the soft start runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VNEG above NA or NB, first / later
+     - NA or NB above VSS, first / later
+     - VNEG above GNA or GNB, first / later
+     - MPA gate-drain, later
+   * - short_ff_cold_rest
+     - 1.50 / 1.50 V
+     - 1.65 / 1.65 V
+     - 0.16 / 0.16 V
+     - 2.54 V
+   * - short_ff_cold_charged
+     - 1.50 / 1.50 V
+     - 1.65 / 1.65 V
+     - 0.97 / 0.16 V
+     - 2.54 V
+   * - short_ff_cold_charged_soft
+     - 1.30 / 0.25 V
+     - 0.00 / 0.00 V
+     - 0.94 / 0.71 V
+     - 1.77 V
+   * - short_ff_cold_rest_soft
+     - 0.25 / 0.25 V
+     - 0.25 / 0.00 V
+     - 0.01 / 0.01 V
+     - 1.77 V
+   * - short_ff_cold_charged_plates
+     - 1.28 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.97 / 0.02 V
+     - 1.99 V
+   * - short_ff_cold_rest_plates
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.02 / 0.02 V
+     - 1.99 V
+   * - short_ff_hot_rest
+     - 1.39 / 1.39 V
+     - 1.56 / 1.56 V
+     - 0.14 / 0.14 V
+     - 2.36 V
+   * - short_ff_hot_charged
+     - 1.40 / 1.39 V
+     - 1.56 / 1.56 V
+     - 0.76 / 0.14 V
+     - 2.36 V
+   * - short_ff_hot_charged_soft
+     - 1.20 / 0.25 V
+     - 0.00 / 0.00 V
+     - 0.75 / 0.35 V
+     - 1.75 V
+   * - short_ff_hot_rest_soft
+     - 0.25 / 0.25 V
+     - 0.25 / 0.01 V
+     - 0.01 / 0.02 V
+     - 1.75 V
+   * - short_ff_hot_charged_plates
+     - 1.19 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.76 / 0.03 V
+     - 1.97 V
+   * - short_ff_hot_rest_plates
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.03 / 0.03 V
+     - 1.97 V
+
+At full drive MNA also reaches 2.06 to 2.07 V from gate to drain at ff_cold. With the tracking
+drive on every input, GNA and GNB keep the charge they held before the short, and the 0.25 V
+drive cannot turn their clamps on, so they stay below VNEG for microseconds. With full swing on
+the shifter inputs the clamps refresh GNA and GNB every period, and from one period after the
+short every junction stays within 0.25 V. In the first period of a charged short, NA or NB
+holds a full swing of charge below the shorted VNEG, and every variant forward-biases the
+p-well junctions by 1.1 to 1.5 V there.

@@ -1,6 +1,6 @@
 * core with VNEG shorted to VSS, from rest or from near steady state, at 1.95 V
 * start = 0 shorts VNEG from t = 0 with the pump at rest, start = 1 shorts it at t_short after the pump has run
-* mode = 1 holds the drive amplitude at |VNEG| + 0.25 V, and the corner is set by the .lib section and .temp
+* mode = 1 holds the drive amplitude at |VNEG| + 0.25 V, on the nfet shifter inputs too unless gates = 0, and the corner is set by the .lib section and .temp
 .lib "@MODELS@" ff
 .include "@ROOT@/cells/negpump_core.spice"
 .temp -40
@@ -8,6 +8,7 @@
 .param vdd = 1.95
 .param start = 0
 .param mode = 0
+.param gates = 1
 .param period = 286n
 .param dead = 10n
 .param edge = 1n
@@ -28,9 +29,9 @@ vevent event 0 {t_event}
 bamp amp 0 v = mode == 1 ? min(vdd, abs(v(vneg)) + 0.25) : vdd
 bta ta 0 v = v(amp) * v(clock)
 btb tb 0 v = v(amp) * (1 - v(clock))
-bsnb snb 0 v = v(amp) * v(p3)
+bsnb snb 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p3)
 bspa spa 0 v = vdd * (1 - v(p3))
-bsna sna 0 v = v(amp) * v(p4)
+bsna sna 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p4)
 bspb spb 0 v = vdd * (1 - v(p4))
 
 xdut vdd 0 vneg ta tb spa spb sna snb negpump_core

@@ -1,5 +1,6 @@
 * core start-up from VNEG at 0 V under a soft start of the drive amplitude
-* mode = 1 holds the drive amplitude at |VNEG| + 0.25 V, mode = 2 ramps it from 0.3 V to VDD over rise, mode = 0 drives at VDD
+* gates = 1 applies the soft start to the nfet shifter inputs as well as to the plates, gates = 0 to the plates only
+* mode = 1 holds the drive amplitude at |VNEG| + offset, mode = 2 ramps it from 0.3 V to VDD over rise, mode = 0 drives at VDD
 * the corner is set by the .lib section, .temp and vdd together
 .lib "@MODELS@" ss
 .include "@ROOT@/cells/negpump_core.spice"
@@ -7,12 +8,14 @@
 
 .param vdd = 1.62
 .param mode = 1
+.param offset = 0.25
+.param gates = 1
 .param rise = 2u
 .param period = 286n
 .param dead = 10n
 .param edge = 1n
 .param half = {period / 2}
-.param start_amplitude = {mode == 1 ? min(vdd, 0.25) : mode == 2 ? 0.3 : vdd}
+.param start_amplitude = {mode == 1 ? min(vdd, offset) : mode == 2 ? 0.3 : vdd}
 
 * ideal sources on purpose, because the drivers and phase generator are not built yet
 vdd vdd 0 {vdd}
@@ -20,13 +23,13 @@ vclock clock 0 pulse(0 1 0 {edge} {edge} {half - edge} {period})
 vp3 p3 0 pulse(0 1 {dead} {edge} {edge} {half - 2 * dead - edge} {period})
 vp4 p4 0 pulse(0 1 {half + dead} {edge} {edge} {half - 2 * dead - edge} {period})
 
-* soft start of the plate drive and the nfet shifter inputs
-bamp amp 0 v = mode == 1 ? min(vdd, abs(v(vneg)) + 0.25) : mode == 2 ? 0.3 + (vdd - 0.3) * min(1, time / rise) : vdd
+* soft start of the plate drive and, with gates = 1, of the nfet shifter inputs
+bamp amp 0 v = mode == 1 ? min(vdd, abs(v(vneg)) + offset) : mode == 2 ? 0.3 + (vdd - 0.3) * min(1, time / rise) : vdd
 bta ta 0 v = v(amp) * v(clock)
 btb tb 0 v = v(amp) * (1 - v(clock))
-bsnb snb 0 v = v(amp) * v(p3)
+bsnb snb 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p3)
 bspa spa 0 v = vdd * (1 - v(p3))
-bsna sna 0 v = v(amp) * v(p4)
+bsna sna 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p4)
 bspb spb 0 v = vdd * (1 - v(p4))
 
 xdut vdd 0 vneg ta tb spa spb sna snb negpump_core
