@@ -76,6 +76,32 @@ STUDY_short_ff_hot_rest := core_short temp=125 start=0 mode=0
 STUDY_short_ff_hot_charged := core_short temp=125 start=1 mode=0
 STUDY_short_ff_hot_charged_soft := core_short temp=125 start=1 mode=1
 STUDY_short_ff_hot_rest_soft := core_short temp=125 start=0 mode=1
+STUDY_short_ff_cold_charged_fall := core_short start=1 mode=3
+STUDY_short_ff_cold_rest_fall := core_short start=0 mode=3
+STUDY_short_ff_hot_charged_fall := core_short temp=125 start=1 mode=3
+STUDY_short_ff_hot_rest_fall := core_short temp=125 start=0 mode=3
+STUDY_idle_start_ff_cold_rise := core_idle_start lib=ff vdd=1.95 law=1
+STUDY_idle_start_ff_cold_abs := core_idle_start lib=ff vdd=1.95 law=2
+STUDY_idle_start_tt := core_idle_start lib=tt vdd=1.8 temp=27 law=3
+STUDY_idle_start_ss_cold := core_idle_start law=3
+STUDY_idle_start_ss_hot := core_idle_start temp=125 law=3
+STUDY_idle_start_ff_cold := core_idle_start lib=ff vdd=1.95 law=3
+STUDY_idle_start_ff_hot := core_idle_start lib=ff vdd=1.95 temp=125 law=3
+STUDY_reenable_ff_cold_full := core_reenable law=0 wait=35
+STUDY_reenable_ff_cold_rise := core_reenable law=1 wait=35
+STUDY_reenable_ff_cold_fall := core_reenable law=3 wait=35
+STUDY_reenable_ff_cold_fall_charged := core_reenable law=3 wait=2
+STUDY_reenable_ff_cold_fall_charged_offset02 := core_reenable law=3 wait=2 offset=0.2
+STUDY_reenable_ff_hot_fall := core_reenable temp=125 law=3 wait=35
+STUDY_ramp_ss_cold_10u_off_low := core_vdd_ramp lib=ss vdd=1.62 ramp=10u en=0 idle=0
+STUDY_ramp_ff_hot_10u_off_low := core_vdd_ramp temp=125 ramp=10u en=0 idle=0
+STUDY_disable_current_ff_cold := core_disable temp=-40 idle=1 phase=4 rload=1g load=10u
+STUDY_idle_start_ff_cold_offset04 := core_idle_start lib=ff vdd=1.95 law=3 offset=0.4
+STUDY_idle_start_ss_cold_offset01 := core_idle_start law=3 offset=0.1 stop=30u
+STUDY_idle_start_ss_cold_1nf := core_idle_start law=3 cload=1.04n stop=80u
+STUDY_idle_start_ss_cold_2mhz_20ua := core_idle_start law=3 period=500n load=20u stop=20u
+STUDY_short_ff_cold_charged_lag500n := core_short start=1 mode=3 lag=500n
+STUDY_short_ff_cold_charged_lag60n := core_short start=1 mode=3 lag=60n
 STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted
 
 setting_key = $(word 1,$(subst =, ,$(1)))

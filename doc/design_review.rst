@@ -284,18 +284,18 @@ parts still to come, were rewritten from these cases.
        plate drive down in a short.
      - rule adopted; the short bench is not written (``kulpumpsizer:bench:short``)
    * - A7
-     - Only a drive that tracks |VNEG| + 0.25 V can meet 0.3 V, and a time ramp cannot pass
+     - Only a drive that tracks ``abs(VNEG)`` + 0.25 V can meet 0.3 V, and a time ramp cannot pass
        the short.
      - serious
      - A 2 us time ramp of every drive gives 0.49 V (soft_ss_cold_ramp, soft_ff_cold_ramp)
        and cannot react to a short. Tracking on the plates and the nfet shifter inputs never
        starts against 10 uA (soft_ss_cold_tracking, soft_ff_cold_tracking, VNEG held at
        +0.10 V with 0.45 V on the p-well junctions).
-     - The plate amplitude tracks |VNEG| + 0.25 V and the shifter inputs keep full swing:
+     - The plate amplitude tracks ``abs(VNEG)`` + 0.25 V and the shifter inputs keep full swing:
        0.26 V at most and start-up in 2.6 to 3.2 us (soft_ss_cold_plates,
        soft_ff_cold_plates), 0.25 V from one period after a short (short_*_plates).
-     - rule adopted; the soft start is not built, and the cold corners only were run
-       (``kulpumpsizer:case:forward_bias``)
+     - rule adopted, then replaced by the fall law of C1; the soft start is not built
+       (``kulpumpsizer:case:soft_start``)
    * - A8
      - The start-up study measured node differences, not junction voltages.
      - serious
@@ -305,3 +305,148 @@ parts still to come, were rewritten from these cases.
      - ad, as, pd and ps of every finger from the drawn diffusion, an .ic that matches every
        source, no blanking. The extracted netlist agrees within 0.02 V (startup_extracted).
      - fixed (tests ``test_diffusion_by_hand`` and ``test_diffusion_matches_drawn_pair``)
+
+Review of the rewritten rules
+-----------------------------
+
+The rules rewritten after A1 to A8 went to a second reader, who had written none of them, and
+then the soft start law that came with them went to a third. Both worked by reasoning and by
+short runs of the core. Their decks were not kept, and each case that needed a run was run
+again as a core study of :doc:`runs`. Where a figure below comes from one of their runs alone,
+it says so. The rules in :doc:`negpump_core` were rewritten once more from these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 24 18
+
+   * - id
+     - case
+     - severity
+     - failing case and figure
+     - fix
+     - status
+   * - B1
+     - A plate law that swings from VSS meets the idle state with both plates high.
+     - serious
+     - The first fall of TA after enable is a full VDD step whatever the amplitude: 1.49 V on
+       MNA's p-well junction and 2.17 V from MNA's gate to drain (idle_start_ff_cold_rise),
+       1.29 V on a re-enable at -0.50 V (reenable_ff_cold_rise). The third reader found the
+       same case.
+     - The plates swing between VDD and VDD - A, so the idle level is the top of the swing:
+       0.25 V at all five corners (idle_start_tt and the four others) and on re-enable
+       (reenable_ff_cold_fall, reenable_ff_hot_fall).
+     - rule adopted; the soft start is not built (``kulpumpsizer:case:soft_start``)
+   * - B2
+     - The law uses ``abs(VNEG)``, which grows when a load lifts VNEG above VSS.
+     - minor
+     - Half a period of idle against 10 uA lifts VNEG above VSS, and the first edge gives
+       0.33 V (idle_start_ff_cold_abs).
+     - A = min(VDD, max(0, 0.25 V - VNEG)), 0.25 V in idle_start_ff_cold.
+     - rule adopted
+   * - B3
+     - GNA and GNB drift below VNEG in idle at the cold corner.
+     - serious
+     - Both nfet clamps sit at a gate-source voltage near zero, so GNA and GNB follow a rising
+       VNEG only through their drain junctions: 0.70 V after 35 periods of idle at ff_cold
+       (reenable_ff_cold_fall). After two periods of idle, MNA then sees 2.06 V from gate to
+       drain when TA first rises (reenable_ff_cold_fall_charged).
+     - A common-mode restore path for GNA and GNB while EN is low. The reader also proposed a
+       current or charge limit for the clamp drains, which would ease the 0.3 V rule and is
+       not adopted.
+     - open (``kulpumpsizer:case:gate_nodes``)
+   * - B4
+     - A current load while disabled.
+     - serious
+     - A 10 uA current source on VNEG drives it to +1.54 V once the pump stops, with 0.83 V
+       on the p-well junctions and 0.72 V on the clamp drains (disable_current_ff_cold).
+     - The datasheet states the load allowed while EN is low, or a VNEG-to-VSS clamp is on
+       while EN is low.
+     - open (``kulpumpsizer:case:disabled_load``)
+   * - B5
+     - The plan gates the ring oscillator with EN, so the half-period in progress never ends.
+     - serious
+     - Reasoned. With CLK stopped by EN, P3 or P4 stays high, which is case S1 again, and in
+       idle there is no clock to sample an enable.
+     - The ring runs until the phase register reaches idle, EN starts the ring, and the first
+       boundary ends the first full half-period.
+     - rule adopted; not built (``kulpumpsizer:case:enable_timing``)
+   * - B6
+     - A pulse shorter than a half-period can still span a boundary or leave the register
+       metastable.
+     - minor
+     - Reasoned. The effect is one idle half-period.
+     - Two register stages, and the rule reworded as a pulse that spans no boundary.
+     - rule adopted; not built (``kulpumpsizer:case:enable_timing``)
+   * - B7
+     - GPA and GPB rise during a supply ramp at every corner and rate.
+     - serious
+     - 0.82 V at ss_cold and 0.46 V at ff_hot for a 10 us ramp (ramp_ss_cold_10u_off_low,
+       ramp_ff_hot_10u_off_low). The reader's 100 us ramp at ff_cold gave 0.76 V.
+     - Reasoned only: hold SPA and SPB low through the ramp and raise them one at a time, so
+       that the other gate node at VSS turns each clamp on.
+     - open (``kulpumpsizer:case:vdd_ramp``)
+   * - B8
+     - The isolated p-well to deep n-well junction is missing from the list.
+     - minor
+     - Reasoned. It is forward when VNEG is above VDD, as at power-down with the load of B4.
+     - A row of its own, measured as the difference of VNEG and VDD because neither netlist
+       holds the junction.
+     - rule adopted
+   * - C2
+     - A tracker that runs while EN is low pulls the plates down as VNEG decays.
+     - serious
+     - The reader's run at ff_hot gave 0.47 V on the p-well junctions 9.4 us after the
+       disable.
+     - The high level of the plates stays at VDD while EN is low, as the fall law has it
+       (disable_high_p3, disable_high_p4). The reader's further rule, a high level that
+       holds the largest amplitude since power-on, was neither run nor adopted.
+     - rule adopted
+   * - C3
+     - A tracking offset of 0.4 V.
+     - serious
+     - 0.40 V on every switch junction and 2.11 V from MPA's gate to drain
+       (idle_start_ff_cold_offset04).
+     - The offset stays between 0.20 and 0.28 V at every corner.
+     - rule adopted; not built (``kulpumpsizer:case:soft_start``)
+   * - C4
+     - A tracking offset of 0.1 V.
+     - minor
+     - The start-up takes 7.6 us at ss_cold (idle_start_ss_cold_offset01). Reasoned: at 2 MHz
+       the pump delivers about 10 uA and would not start against 20 uA.
+     - The lower bound of C3.
+     - rule adopted
+   * - C5
+     - 1 nF more on VNEG.
+     - serious
+     - The junctions stay at 0.25 V, but the start-up takes 42.9 us
+       (idle_start_ss_cold_1nf). With every junction within 0.3 V, the pump delivers at most
+       about 2 f CA 0.3 V (52 uA at 3.5 MHz), so no law brings this start-up under about 35 us.
+     - The start-up with 1 nF more is judged on stress and forward bias, and its t90 is
+       reported. The specification's start-up row is at 1.62 V and 10 uA with no extra
+       capacitance.
+     - rule adopted; the start-up bench is not built (``kulpumpsizer:case:forward_bias``)
+   * - C6
+     - A tracker that follows a short slowly.
+     - serious
+     - With a 500 ns lag, 1.06 V on the p-well junctions and 2.47 V on MPA from one period
+       after the short (short_ff_cold_charged_lag500n). A 60 ns lag passes at 0.25 V
+       (short_ff_cold_charged_lag60n).
+     - A falls to within 0.05 V of its final value within a clock period, a time constant
+       of about 80 ns or less.
+     - rule adopted; not built (``kulpumpsizer:case:soft_start``)
+   * - C11
+     - The tracker itself.
+     - minor
+     - Reasoned. It must sense a negative voltage with MOS and MIM devices alone, hold the
+       offset window of C3 and the fall time of C6, and deliver about CA times 0.25 V (6 pC)
+       an edge from its rail.
+     - Designed with negpump_phases.
+     - not built (``kulpumpsizer:case:soft_start``)
+
+The third reader could not break the law in these cases: a tracker that lags by 1 us during
+start-up (its run gave a t90 of 8.6 us), 2 MHz against 20 uA at ss_cold
+(idle_start_ss_cold_2mhz_20ua, 9.8 us), the five corners with 0 uA and at 1.95 V on ss (its
+runs gave 0.25 V, with MPA at 2.004 V at ss and 1.95 V), and a load step during start-up
+(reasoned). Cases C1, C7 to C10 and C12 repeat B1 and B2 or are those that did not break. The
+second reader could not break the disable at a half-period boundary into idle, whose switch
+junctions stayed within 0.06 V.

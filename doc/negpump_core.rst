@@ -115,30 +115,57 @@ extraction on the written GDS.
 Rules for the parts still to come
 ---------------------------------
 
-The second review and the review of the adopted rules (:doc:`design_review`) bind parts that
-are not built yet. The runs behind them are the core studies of :doc:`runs`.
+The second review and the reviews of the rules that followed it (:doc:`design_review`) bind
+parts that are not built yet. The runs behind them are the core studies of :doc:`runs`, which
+drive the core from ideal sources.
 
 Enable and disable
 ^^^^^^^^^^^^^^^^^^
 
 - negpump_phases takes EN. While EN is low it holds the switch-gate phases P3 and P4 low, so
-  every switch is off, and it holds both plates high (TA and TB at VDD). With both plates
-  high, NA and NB rest near VSS, above VNEG, while VNEG decays through its load.
-- EN is sampled by the phase state register at a half-period boundary. A disable completes
-  the half-period in progress before the idle state is entered, and an EN pulse shorter than
-  one half-period changes no phase.
+  every switch is off, and it holds both plates at VDD. With both plates high, NA and NB rest
+  near VSS, above VNEG, while VNEG decays through a resistive load.
+- EN passes two register stages clocked by the ring oscillator and is acted on at a
+  half-period boundary. A disable completes the half-period in progress before the idle state
+  is entered, and a pulse on EN that spans no boundary changes nothing.
+- The ring keeps running after EN falls until the phase register has reached the idle state.
+  EN starts the ring, and the first boundary is the end of the first full half-period that it
+  produces.
 - On enable from the idle state, TA falls first, and only then does P4 rise (MNA and MPB on).
   The sequence is fixed because the idle state is always the same.
 - A power-on reset holds EN low inside the macro until VDD is up, and TA and TB stay low while
-  VDD ramps. How the plates then reach the idle state without forward-biasing the MPA and MPB
-  drains is not settled yet.
+  VDD ramps. How the plates then reach VDD without forward-biasing the MPA and MPB drains, and
+  how GPA and GPB are kept from rising with SPA and SPB during the ramp, are open.
+- The load allowed on VNEG while EN is low must be stated in the datasheet. A load that pushes
+  current into VNEG drives it above VSS once the pump stops, which forward-biases every junction
+  on VNEG's side. A VNEG-to-VSS clamp that is on while EN is low is the alternative.
+
+Soft start
+^^^^^^^^^^
+
+On every enable the plates swing between VDD and VDD - A, where
+
+    A = min(VDD, max(0, 0.25 V - VNEG)),
+
+and the shifter inputs of all four switches keep their full 0 to VDD swing. The idle level of
+the plates is thus the top of their swing, and A grows as VNEG falls. The offset of 0.25 V must
+stay between 0.20 and 0.28 V at every corner. Above that the junctions pass 0.3 V and MPA's
+gate-drain voltage, which is close to the on level of GPA plus the offset, passes 2.05 V at the
+fast corners. Below it the start-up current, about 2 f CA times the offset, no longer exceeds
+20 uA at 2 MHz. A must fall to within 0.05 V of its final value within one clock period when
+VNEG rises, which a first-order time constant of about 80 ns or less provides. A slow rise is
+harmless and only lengthens start-up.
+
+With 1.04 nF on VNEG the pump takes 43 us to start at ss_cold. Any law that keeps every
+junction within 0.3 V delivers at most about 2 f CA 0.3 V, so this start-up is judged on
+stress and forward bias, and its t90 is reported.
 
 Junction forward bias
 ^^^^^^^^^^^^^^^^^^^^^
 
 The largest forward bias of any junction (forward_max_v) must stay at or below 0.3 V at every
-corner on the start-up, disable, VDD-ramp, re-enable and short benches. The report names the
-junction and covers all eight:
+corner on the start-up, disable, supply-ramp, re-enable and short benches. The report names the
+junction and covers all eight drain junctions of the core and the p-well itself:
 
 .. list-table::
    :header-rows: 1
@@ -158,22 +185,14 @@ junction and covers all eight:
    * - drains of MCPA and MCPB in the n-well
      - GPA or GPB above VSS
      - PNP to the substrate
+   * - isolated p-well to deep n-well
+     - VNEG above VDD
+     - diode into VDD
+
+The last junction is in neither the schematic nor the extracted netlist, so the benches
+measure it as the difference of VNEG and VDD.
 
 On the short bench the limit applies from one period after VNEG is shorted, and the first
-period is reported beside it. When the short hits, CA or CB holds the charge of a full swing,
-and it is passed through the p-well junction whatever the drive does.
-
-Soft start
-^^^^^^^^^^
-
-The plate drive amplitude follows the output, min(VDD, |VNEG| + 0.25 V), from the first edge
-after enable, while the shifter inputs of all four switches keep their full 0 to VDD swing.
-Started from VNEG at 0 V against 10 uA, this keeps every junction within 0.26 V and MPA within
-2.00 V from gate to drain at ss_cold and ff_cold, and VNEG reaches 90% of its final value in
-2.6 us (ss_cold) and 3.2 us (ff_cold). With VNEG shorted, the same law holds the junctions
-within 0.25 V from one period after the short.
-
-Applied to the nfet shifter inputs as well, the same law leaves the switches nearly off and
-the pump never starts against 10 uA. A 2 us time ramp of every drive forward-biases the
-junctions by 0.49 V, and full drive from the first edge overstresses MPA (2.54 V from gate to
-drain at ff_cold).
+period is reported beside it. When the short hits, CA or CB holds the charge of a full swing
+below VNEG. Only a low plate level that rises as fast as VNEG takes that charge away, and a
+tracker with a lag of 60 ns already lets 1.28 V through in the first period.

@@ -160,11 +160,11 @@ table above.
 Disable, supply ramp, soft start and short
 ------------------------------------------
 
-Four more decks drive negpump_core alone from ideal sources, with 40 pF on VNEG. Each run is a
-target ``make study-NAME`` with the settings of its ``STUDY_NAME`` line in the Makefile, and
-``make -j8 study`` runs all of them in 54 s of wall time. Junction figures are the largest forward bias
-over the window named, positive when forward. MPA gate-drain is the largest of
-|GPA - NA|. Runs marked with a dash were not made.
+Six more decks drive negpump_core alone from ideal sources, with 40 pF on VNEG unless stated.
+Each run is a target ``make study-NAME`` with the settings of its ``STUDY_NAME`` line in the
+Makefile, and ``make -j8 study`` runs all 60 in about 80 s of wall time. Junction figures are
+the largest forward bias over the window named, positive when forward. MPA gate-drain is the
+largest of ``abs(GPA - NA)``. Corners are those of the specification, ff_cold unless stated.
 
 Disable (core_disable.sp, ff_hot, 190 kohm load). The pump starts near steady state at
 -1.9 V and is disabled halfway through P3 (p3) or P4 (p4). Every switch turns off, and the
@@ -189,6 +189,17 @@ the disable, in which VNEG decays to -0.20 V (held) or -0.05 V (high).
      - 0.04 V
      - 0.33 V
      - 0.01 V
+   * - disable_current_ff_cold
+     - 0.83 V
+     - 0.71 V
+     - 0.72 V
+     - 0.02 V
+
+In disable_current_ff_cold the load is a 10 uA current source instead of the resistor, as in
+the start-up decks, with both plates high. Once the pump stops the load drives VNEG up to
++1.54 V at 30 us, and every junction on VNEG's side is forward-biased. After a disable at
+ff_cold with the resistive load (reenable_ff_cold_fall, below) GNA and GNB reach 0.70 V below
+VNEG, against 0.33 V at ff_hot.
 
 Supply ramp (core_vdd_ramp.sp, ff_cold, 190 kohm load). VDD ramps from 0 to 1.95 V in 10 us
 or 1 us with every node at 0 V. With EN low, SPA and SPB follow VDD, SNA and SNB stay low,
@@ -235,10 +246,15 @@ from the start with every drive amplitude equal to the present VDD.
      - 2.39 V
 
 The clamp drains of GNA and GNB stay within 0.18 V in every ramp, and MNA reaches 2.05 V from
-gate to drain in ramp_1u_on.
+gate to drain in ramp_1u_on. With EN low and the plates low, GPA and GPB rise 0.82 V above VSS
+at ss_cold (ramp_ss_cold_10u_off_low) and 0.46 V at ff_hot (ramp_ff_hot_10u_off_low). SPA
+and SPB rise with VDD while each pfet clamp's gate rises with its own drain, so neither clamp
+conducts.
 
-Soft start (core_soft_start.sp, 10 uA current load, 10 us). From VNEG at 0 V, the amplitude
-of TA, TB, SNA and SNB is VDD (full), min(VDD, |VNEG| + 0.25 V) (tracking), or a linear ramp
+Soft start (core_soft_start.sp, 10 uA current load, 10 us). These runs start from TA low and
+TB high, a state that the idle rules never leave, and the law they favour was replaced (see
+Start-up from the idle state). From VNEG at 0 V, the amplitude
+of TA, TB, SNA and SNB is VDD (full), min(VDD, ``abs(VNEG)`` + 0.25 V) (tracking), or a linear ramp
 from 0.3 V to VDD over 2 us (ramp). The plates runs apply the tracking amplitude to TA and TB
 only and drive SNA and SNB from 0 to VDD. The t90 column is the time at which VNEG reaches 90%
 of its value at 10 us.
@@ -301,19 +317,21 @@ of its value at 10 us.
      - -1.89 V
      - 3.16 us
 
-With the tracking amplitude on the plates alone, every junction stays within 0.26 V and the
-pump settles in 2.6 to 3.2 us, while MPA reaches 2.00 V from gate to drain on the first edge
+With the tracking amplitude on the plates alone, swinging from VSS, every junction stays
+within 0.26 V and the pump settles in 2.6 to 3.2 us, while MPA reaches 2.00 V from gate to drain on the first edge
 at ff_cold. With the tracking drive on the nfet shifter inputs as well, the switches barely
 turn on, and the 10 uA load holds VNEG above VSS,
 so its current flows through the p-well junctions. A larger offset starts the pump but raises
-the forward bias by about as much: soft_ff_cold_offset, with |VNEG| + 0.5 V, settles in
+the forward bias by about as much: soft_ff_cold_offset, with ``abs(VNEG)`` + 0.5 V, settles in
 1.44 us with 0.50 V on the p-well and n-well junctions and 2.21 V from MPA's gate to NA.
 
 Short (core_short.sp, ff, 10 ohm from VNEG to VSS, 190 kohm load, 6 us). The short is present
 from time zero with the pump at rest (rest), or applied a quarter period into P3 with the pump
 near -1.9 V (charged). The drive is full, or tracking as above (soft). First is the period that
 follows the event, and later is the rest of the run. The plates runs apply the tracking
-amplitude to TA and TB only, as in the soft start runs.
+amplitude to TA and TB only, swinging from VSS, as in the soft start runs. The fall runs lower
+the plates from VDD by min(VDD, max(0, 0.25 V - VNEG)) with the shifter inputs at full swing,
+the law adopted below, and the lag runs pass that amplitude through a first-order lag.
 
 .. list-table::
    :header-rows: 1
@@ -383,11 +401,196 @@ amplitude to TA and TB only, as in the soft start runs.
      - 0.25 / 0.25 V
      - 0.03 / 0.03 V
      - 1.97 V
+   * - short_ff_cold_charged_fall
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.97 / 0.02 V
+     - 1.99 V
+   * - short_ff_cold_rest_fall
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.02 / 0.02 V
+     - 1.99 V
+   * - short_ff_hot_charged_fall
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.76 / 0.03 V
+     - 1.96 V
+   * - short_ff_hot_rest_fall
+     - 0.25 / 0.25 V
+     - 0.25 / 0.25 V
+     - 0.03 / 0.03 V
+     - 1.96 V
+   * - short_ff_cold_charged_lag60n
+     - 1.28 / 0.25 V
+     - 0.98 / 0.26 V
+     - 0.97 / 0.02 V
+     - 1.99 V
+   * - short_ff_cold_charged_lag500n
+     - 1.41 / 1.06 V
+     - 1.33 / 1.10 V
+     - 0.96 / 0.15 V
+     - 2.47 V
 
 At full drive MNA also reaches 2.06 to 2.07 V from gate to drain at ff_cold. With the tracking
 drive on every input, GNA and GNB keep the charge they held before the short, and the 0.25 V
 drive cannot turn their clamps on, so they stay below VNEG for microseconds. With full swing on
 the shifter inputs the clamps refresh GNA and GNB every period, and from one period after the
 short every junction stays within 0.25 V. In the first period of a charged short, NA or NB
-holds a full swing of charge below the shorted VNEG, and every variant forward-biases the
-p-well junctions by 1.1 to 1.5 V there.
+holds a full swing of charge below the shorted VNEG. Only a plate law that raises the low plate
+at once as VNEG rises takes that charge away: the fall law with an ideal tracker keeps the
+plate junctions at 0.25 V from the first edge, while a lag of 60 ns already lets 1.28 V through
+in the first period, and a lag of 500 ns fails in every period and overstresses MPA. GNA and
+GNB sit 0.76 to 0.97 V below VNEG in the first period of every charged short.
+
+Start-up from the idle state
+----------------------------
+
+core_idle_start.sp starts from the idle state of the rules (both plates at VDD, NA and NB at
+VSS, every switch off, VNEG at 0 V) and enables half a period in: TA falls first, and the TB
+side follows late in that half-period. The load is 10 uA and 40 pF unless stated, and t90 is
+the time at which VNEG reaches 90% of its value at the end of the run (10 us unless stated).
+The rise run swings the plates from VSS to ``abs(VNEG)`` + 0.25 V. Every other run uses the fall law,
+plates between VDD and VDD - A with A = min(VDD, max(0, offset - VNEG)) and offset 0.25 V,
+with the shifter inputs at full swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - worst junction
+     - MPA gate-drain
+     - MNA gate-drain
+     - VNEG at the end
+     - t90
+   * - idle_start_ff_cold_rise
+     - 1.49 V (p-well of MNA)
+     - 2.04 V
+     - 2.17 V
+     - -1.89 V
+     - 1.87 us
+   * - idle_start_ff_cold_abs, A = min(VDD, ``abs(VNEG)`` + 0.25 V)
+     - 0.33 V (p-well of MNA)
+     - 1.99 V
+     - 1.96 V
+     - -1.89 V
+     - 2.16 us
+   * - idle_start_tt
+     - 0.25 V
+     - 1.85 V
+     - 1.81 V
+     - -1.74 V
+     - 2.01 us
+   * - idle_start_ss_cold
+     - 0.25 V
+     - 1.71 V
+     - 1.63 V
+     - -1.56 V
+     - 1.73 us
+   * - idle_start_ss_hot
+     - 0.25 V
+     - 1.69 V
+     - 1.63 V
+     - -1.56 V
+     - 1.74 us
+   * - idle_start_ff_cold
+     - 0.25 V
+     - 1.99 V
+     - 1.96 V
+     - -1.89 V
+     - 2.16 us
+   * - idle_start_ff_hot
+     - 0.25 V
+     - 1.96 V
+     - 1.96 V
+     - -1.89 V
+     - 2.16 us
+   * - idle_start_ff_cold_offset04, offset 0.4 V
+     - 0.40 V
+     - 2.11 V
+     - 1.96 V
+     - -1.89 V
+     - 1.30 us
+   * - idle_start_ss_cold_offset01, offset 0.1 V, 30 us
+     - 0.10 V
+     - 1.62 V
+     - 1.63 V
+     - -1.56 V
+     - 7.6 us
+   * - idle_start_ss_cold_1nf, 1.04 nF, 80 us
+     - 0.25 V
+     - 1.71 V
+     - 1.63 V
+     - -1.56 V
+     - 42.9 us
+   * - idle_start_ss_cold_2mhz_20ua, 2 MHz, 20 uA, 20 us
+     - 0.25 V
+     - 1.71 V
+     - 1.63 V
+     - -1.42 V
+     - 9.8 us
+
+From idle, the rise law makes the first fall of TA a full VDD step whatever the amplitude, so
+it forward-biases MNA's p-well junction by 1.49 V. The fall law keeps every junction at the
+offset. With ``abs(VNEG)`` in place of -VNEG, the 10 uA load lifts VNEG above VSS during the half
+period before the enable, the amplitude grows with it, and the first edge reaches 0.33 V.
+MPA's gate-drain voltage is close to the on level of GPA plus the offset (1.77 V plus
+0.25 V at ff_cold), so an offset above about 0.28 V overstresses MPA at the fast corners.
+
+Re-enable
+---------
+
+core_reenable.sp runs the pump near steady state at ff_cold, disables it at a half-period
+boundary into the idle state (both plates high, every switch off), waits for wait periods with
+190 kohm on VNEG, and enables it again with TA falling first. Idle is the window from the
+disable to the enable and run the 4 us after the enable. The full run drives at VDD from the
+first edge after enable, and the rise and fall runs use the laws of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VNEG at enable
+     - VNEG above GNA or GNB, idle
+     - worst switch junction, run
+     - MPA gate-drain, run
+     - MNA gate-drain, run
+   * - reenable_ff_cold_full
+     - -0.50 V
+     - 0.70 V
+     - 1.32 V
+     - 2.48 V
+     - 2.17 V
+   * - reenable_ff_cold_rise
+     - -0.50 V
+     - 0.70 V
+     - 1.29 V
+     - 1.99 V
+     - 1.96 V
+   * - reenable_ff_cold_fall
+     - -0.50 V
+     - 0.70 V
+     - 0.25 V
+     - 1.98 V
+     - 1.96 V
+   * - reenable_ff_cold_fall_charged, 2 periods
+     - -1.72 V
+     - 0.16 V
+     - 0.19 V
+     - 1.95 V
+     - 2.06 V
+   * - reenable_ff_hot_fall
+     - -0.50 V
+     - 0.33 V
+     - 0.25 V
+     - 1.96 V
+     - 1.96 V
+
+The stopped-clock case of the second review does not arise here, because every switch is off
+in idle and the sequence after enable is fixed. MNA reaches 2.06 V from gate to drain in
+reenable_ff_cold_fall_charged, 10 mV past the stress limit, when TA first rises after an idle
+of two periods: GNA still sits 0.22 V below VNEG from the idle while NA overshoots 0.18 V above
+VSS. The same run with a 0.2 V offset (reenable_ff_cold_fall_charged_offset02) gives the same
+2.06 V, so the cause is the gate node and not the plate law. GNA and GNB carry their idle
+charge into the first periods after the enable (0.71 V at ff_cold after 35 periods).
+

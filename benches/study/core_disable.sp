@@ -8,6 +8,8 @@
 .param vdd = 1.95
 .param idle = 0
 .param phase = 3
+.param rload = 190k
+.param load = 0
 .param period = 286n
 .param dead = 10n
 .param edge = 1n
@@ -34,7 +36,8 @@ bspb spb 0 v = vdd * (1 - v(en) * v(p4))
 xdut vdd 0 vneg ta tb spa spb sna snb negpump_core
 cout vneg 0 40p
 * resistive load, because a current load would drive VNEG positive once the pump stops
-rload vneg 0 190k
+rload vneg 0 {rload}
+iload 0 vneg {load}
 
 * near steady state at the end of p4, sources at their t = 0 values
 .ic v(vdd)={vdd} v(ta)=0 v(tb)={vdd} v(spa)={vdd} v(spb)={vdd} v(sna)=0 v(snb)=0

@@ -1,6 +1,8 @@
 * core with VNEG shorted to VSS, from rest or from near steady state, at 1.95 V
 * start = 0 shorts VNEG from t = 0 with the pump at rest, start = 1 shorts it at t_short after the pump has run
-* mode = 1 holds the drive amplitude at |VNEG| + 0.25 V, on the nfet shifter inputs too unless gates = 0, and the corner is set by the .lib section and .temp
+* mode = 1 holds the drive amplitude at |VNEG| + 0.25 V, on the nfet shifter inputs too unless gates = 0,
+* mode = 3 lowers the plates from VDD by min(VDD, max(0, 0.25 V - VNEG)) with the shifter inputs at full swing,
+* lag delays the amplitude by a first-order lag, and the corner is set by the .lib section and .temp
 .lib "@MODELS@" ff
 .include "@ROOT@/cells/negpump_core.spice"
 .temp -40
@@ -9,6 +11,7 @@
 .param start = 0
 .param mode = 0
 .param gates = 1
+.param lag = 1p
 .param period = 286n
 .param dead = 10n
 .param edge = 1n
@@ -16,7 +19,10 @@
 .param t_short = {8 * period + half / 2}
 .param t_event = {start * t_short}
 .param vneg_start = {-1.9 * start}
-.param start_amplitude = {mode == 1 ? min(vdd, abs(vneg_start) + 0.25) : vdd}
+.param start_amplitude = {mode == 1 ? min(vdd, abs(vneg_start) + 0.25) : mode == 3 ? min(vdd, max(0, 0.25 - vneg_start)) : vdd}
+.param ta_start = {mode == 3 ? vdd - start_amplitude : 0}
+.param tb_start = {mode == 3 ? vdd : start_amplitude}
+.param full_gates = {mode == 3 ? 0 : gates}
 
 * ideal sources on purpose, because the drivers and phase generator are not built yet
 vdd vdd 0 {vdd}
@@ -26,12 +32,16 @@ vp4 p4 0 pulse(0 1 {half + dead} {edge} {edge} {half - 2 * dead - edge} {period}
 vevent event 0 {t_event}
 
 * drive amplitude
-bamp amp 0 v = mode == 1 ? min(vdd, abs(v(vneg)) + 0.25) : vdd
-bta ta 0 v = v(amp) * v(clock)
-btb tb 0 v = v(amp) * (1 - v(clock))
-bsnb snb 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p3)
+* parameters are compared through abs() here, because a B-source may read 3 as 3 + 4e-16
+bamp target 0 v = abs(mode - 1) < 0.5 ? min(vdd, abs(v(vneg)) + 0.25) : abs(mode - 3) < 0.5 ? min(vdd, max(0, 0.25 - v(vneg))) : vdd
+* first-order lag of the amplitude, 1 ps unless set
+rlag target amp {lag / 1p}
+clag amp 0 1p
+bta ta 0 v = abs(mode - 3) < 0.5 ? vdd - v(amp) * (1 - v(clock)) : v(amp) * v(clock)
+btb tb 0 v = abs(mode - 3) < 0.5 ? vdd - v(amp) * v(clock) : v(amp) * (1 - v(clock))
+bsnb snb 0 v = (full_gates * v(amp) + (1 - full_gates) * vdd) * v(p3)
 bspa spa 0 v = vdd * (1 - v(p3))
-bsna sna 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p4)
+bsna sna 0 v = (full_gates * v(amp) + (1 - full_gates) * vdd) * v(p4)
 bspb spb 0 v = vdd * (1 - v(p4))
 
 xdut vdd 0 vneg ta tb spa spb sna snb negpump_core
@@ -44,7 +54,7 @@ sshort vneg 0 short 0 shorting
 .model shorting sw vt=0.5 vh=0.1 ron=10 roff=1g
 
 * at rest, or near steady state at the end of p4, with the sources at their t = 0 values
-.ic v(vdd)={vdd} v(ta)=0 v(tb)={start_amplitude} v(spa)={vdd} v(spb)={vdd} v(sna)=0 v(snb)=0
+.ic v(vdd)={vdd} v(amp)={start_amplitude} v(target)={start_amplitude} v(ta)={ta_start} v(tb)={tb_start} v(spa)={vdd} v(spb)={vdd} v(sna)=0 v(snb)=0
 + v(vneg)={vneg_start} v(xdut.na)={vneg_start} v(xdut.nb)=0 v(xdut.gpa)=0 v(xdut.gpb)=0 v(xdut.gna)={vneg_start} v(xdut.gnb)={vneg_start}
 
 .control

@@ -24,7 +24,8 @@ vp3 p3 0 pulse(0 1 {dead} {edge} {edge} {half - 2 * dead - edge} {period})
 vp4 p4 0 pulse(0 1 {half + dead} {edge} {edge} {half - 2 * dead - edge} {period})
 
 * soft start of the plate drive and, with gates = 1, of the nfet shifter inputs
-bamp amp 0 v = mode == 1 ? min(vdd, abs(v(vneg)) + offset) : mode == 2 ? 0.3 + (vdd - 0.3) * min(1, time / rise) : vdd
+* parameters are compared through abs() here, because a B-source may read 3 as 3 + 4e-16
+bamp amp 0 v = abs(mode - 1) < 0.5 ? min(vdd, abs(v(vneg)) + offset) : abs(mode - 2) < 0.5 ? 0.3 + (vdd - 0.3) * min(1, time / rise) : vdd
 bta ta 0 v = v(amp) * v(clock)
 btb tb 0 v = v(amp) * (1 - v(clock))
 bsnb snb 0 v = (gates * v(amp) + (1 - gates) * vdd) * v(p3)
