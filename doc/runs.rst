@@ -162,7 +162,7 @@ Disable, supply ramp, soft start and short
 
 Six more decks drive negpump_core alone from ideal sources, with 40 pF on VNEG unless stated.
 Each run is a target ``make study-NAME`` with the settings of its ``STUDY_NAME`` line in the
-Makefile, and ``make -j8 study`` runs all 60 in about 80 s of wall time. Junction figures are
+Makefile, and ``make -j8 study`` runs all 60 in about 100 s of wall time. Junction figures are
 the largest forward bias over the window named, positive when forward. MPA gate-drain is the
 largest of ``abs(GPA - NA)``. Corners are those of the specification, ff_cold unless stated.
 
