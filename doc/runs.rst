@@ -4,8 +4,8 @@ Recorded runs
 Every figure on this page comes from the commands shown, run on 2026-12-23 on an 8-core machine
 of the project's kind, with design/negpump.json as committed. The times, capacitances and area
 were taken in the change that added the first pump core layout. The study figures were taken
-in the change that gave every MOS finger of the netlist its source and drain areas. Runs marked
-two cores were started under ``taskset -c 0,1``.
+with the netlist that gives every MOS finger its source and drain areas, in the changes that
+added each deck. Runs marked two cores were started under ``taskset -c 0,1``.
 
 Sign-off and extraction times
 -----------------------------
