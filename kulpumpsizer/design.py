@@ -112,6 +112,10 @@ def validate(data):
             name: _device(f"{group}.{name}", _table(group, table, name), EXPECTED_DEVICE[name])
             for name in names
         }
+        # the layout draws each A and B device as one interdigitated pair from the A entry
+        for first, second in zip(names[0::2], names[1::2]):
+            if design[group][first] != design[group][second]:
+                raise DesignError(f"{group}.{second}: must match {first}, because the two are drawn as one pair")
 
     coupling = _table("design", data, "coupling")
     design["coupling"] = {}

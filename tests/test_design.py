@@ -52,6 +52,10 @@ def test_core_netlist_devices():
     lambda d: d["coupling"]["CPA"].update(w_um=float("nan")),
     lambda d: d["coupling"]["CNA"].update(l_um=0.995),
     lambda d: d.update(stages=True),
+    lambda d: d["switches"]["MPB"].update(w_um=28.0),
+    lambda d: d["switches"]["MPA"].update(w_um=28.0),
+    lambda d: d["clamps"]["MCNA"].update(l_um=0.35),
+    lambda d: d["clamps"]["MCNB"].update(l_um=0.35),
 ])
 def test_bad_values_raise(change):
     data = copy.deepcopy(raw())
@@ -63,8 +67,10 @@ def test_bad_values_raise(change):
 def test_limits_just_inside_pass():
     data = copy.deepcopy(raw())
     data["flying"]["unit_um"] = 40.0
-    data["switches"]["MNA"].update(w_um=0.84, fingers=2)
-    data["switches"]["MPA"]["l_um"] = 0.15
+    for name in ("MNA", "MNB"):
+        data["switches"][name].update(w_um=0.84, fingers=2)
+    for name in ("MPA", "MPB"):
+        data["switches"][name]["l_um"] = 0.15
     data["coupling"]["CNA"]["l_um"] = 1.0
     design.validate(data)
 
