@@ -30,13 +30,13 @@ MIM_MODEL = {
     "high": (2.23, 0.245),
 }
 
-# plate trunks on the left and right of an array (5 um trunk and 1 um clearance), and the
-# via3 ties of the dummy strip above and below it
-SIDE_MARGIN = 6.0
+# plate trunks on the left and right of an array (5 um trunk, 1 um clearance, and the via3 ties of
+# the dummy strip reaching 0.3 um past its met3 enclosure), and the same ties above and below it
+SIDE_MARGIN = 6.3
 END_MARGIN = 0.3
 
-# a bottom plate reaching past its capm for a via2 row (0.15 clearance, 0.2 cut, 0.085 enclosure)
-# keeps capm.11 from the next row, so rows with bottom-plate access sit further apart
+# a bottom plate reaching past its capm for a via2 column (0.15 clearance, 0.2 cut, 0.085 enclosure)
+# keeps capm.11 from the dummy strip, so the strip sits further out at the row ends
 ACCESS_DROP = 0.435
 
 
@@ -113,30 +113,12 @@ def unit_pitch(unit, same_plate, step=GAP_STEP):
     return round(unit + planned_gap(same_plate, step), 3)
 
 
-def row_gap(gap, access=True):
-    """Edge spacing in um between rows of units whose bottom plates reach down for a via2 row."""
-    if not access:
-        return gap
+def side_gap(gap):
+    """Edge spacing in um between a row end that reaches a via2 column and the dummy strip."""
     return round(max(gap, ACCESS_DROP + UNRELATED_MET3_SPACE), 3)
 
 
-def array_size(rows, columns, unit, gap, same_plate=False, dummy=2.0, access=True,
-               side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
-    """Outline (width, height) in um of a rows by columns array of square units.
-
-    Going outwards from the units the outline holds a dummy capm strip of width dummy
-    at the same gap (none when dummy is 0), the met3 enclosure of capm.3, and a margin:
-    side_margin left and right for the plate trunks, end_margin above and below for the
-    ties of the dummy strip. With access, rows sit row_gap() apart so that each bottom
-    plate can reach its via2 row. Width runs along the columns. The strip is split into
-    pieces no longer than 40 um, which leaves the outline unchanged.
-    """
-    rows = _count(rows, "rows")
-    columns = _count(columns, "columns")
-    check_unit(unit, unit)
-    gap = check_gap(gap, same_plate)
-    if not isinstance(access, bool):
-        raise TypeError(f"access must be True or False, not {access!r}")
+def _ring(dummy, side_margin, end_margin):
     dummy = _length(dummy, "dummy")
     side_margin = _length(side_margin, "side_margin")
     end_margin = _length(end_margin, "end_margin")
@@ -144,17 +126,65 @@ def array_size(rows, columns, unit, gap, same_plate=False, dummy=2.0, access=Tru
         raise ValueError(f"dummy strip {dummy} um must be 0 or at least {CAPM_WIDTH_MIN} um (capm.1)")
     if side_margin < 0 or end_margin < 0:
         raise ValueError(f"margins must not be negative, not {side_margin} and {end_margin}")
-    vertical = row_gap(gap, access)
-    strip_x = (gap + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE
-    strip_y = (vertical + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE
-    width = columns * unit + (columns - 1) * gap + 2 * (strip_x + side_margin)
-    height = rows * unit + (rows - 1) * vertical + 2 * (strip_y + end_margin)
+    return dummy, side_margin, end_margin
+
+
+def array_size(rows, columns, unit, gap, same_plate=False, dummy=2.0,
+               side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
+    """Outline (width, height) in um of a rows by columns array of square units at one gap.
+
+    Going outwards from the units the outline holds a dummy capm strip of width dummy
+    at the same gap (none when dummy is 0), the met3 enclosure of capm.3, and a margin:
+    side_margin left and right, end_margin above and below. Width runs along the rows.
+    The strip is split into pieces no longer than 40 um, which leaves the outline
+    unchanged.
+    """
+    rows = _count(rows, "rows")
+    columns = _count(columns, "columns")
+    check_unit(unit, unit)
+    gap = check_gap(gap, same_plate)
+    dummy, side_margin, end_margin = _ring(dummy, side_margin, end_margin)
+    strip = (gap + dummy if dummy > 0 else 0.0) + MET3_ENCLOSURE
+    width = columns * unit + (columns - 1) * gap + 2 * (strip + side_margin)
+    height = rows * unit + (rows - 1) * gap + 2 * (strip + end_margin)
     return round(width, 3), round(height, 3)
 
 
-def array_area(rows, columns, unit, gap, same_plate=False, dummy=2.0, access=True,
+def array_area(rows, columns, unit, gap, same_plate=False, dummy=2.0,
                side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
-    width, height = array_size(rows, columns, unit, gap, same_plate, dummy, access, side_margin, end_margin)
+    width, height = array_size(rows, columns, unit, gap, same_plate, dummy, side_margin, end_margin)
+    return round(width * height, 2)
+
+
+def flying_size(rows, columns, unit, gap, unit_gap=None, dummy=2.0,
+                side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
+    """Outline (width, height) in um of the flying array, rows of one net in the order A B B A.
+
+    Units in a row share one bottom plate and sit unit_gap apart (the planned capm.2a
+    gap unless given), rows of one net also, and rows of different nets gap apart. Each
+    row reaches a via2 column at one end, which moves the dummy strip out to side_gap()
+    on both sides.
+    """
+    rows = _count(rows, "rows")
+    columns = _count(columns, "columns")
+    if rows % 4:
+        raise ValueError(f"{rows} rows are no whole number of A B B A groups")
+    check_unit(unit, unit)
+    gap = check_gap(gap, same_plate=False)
+    unit_gap = check_gap(planned_gap(True) if unit_gap is None else unit_gap, same_plate=True)
+    dummy, side_margin, end_margin = _ring(dummy, side_margin, end_margin)
+    if dummy == 0:
+        raise ValueError("the flying array needs its dummy strip")
+    nets = ["A" if row % 4 in (0, 3) else "B" for row in range(rows)]
+    between = sum(unit_gap if nets[row] == nets[row - 1] else gap for row in range(1, rows))
+    width = columns * unit + (columns - 1) * unit_gap + 2 * (side_gap(gap) + dummy + MET3_ENCLOSURE + side_margin)
+    height = rows * unit + between + 2 * (gap + dummy + MET3_ENCLOSURE + end_margin)
+    return round(width, 3), round(height, 3)
+
+
+def flying_area(rows, columns, unit, gap, unit_gap=None, dummy=2.0,
+                side_margin=SIDE_MARGIN, end_margin=END_MARGIN):
+    width, height = flying_size(rows, columns, unit, gap, unit_gap, dummy, side_margin, end_margin)
     return round(width * height, 2)
 
 

@@ -31,6 +31,20 @@ def _parasitics(args):
         print(f"| {net} | {ground:.1f} | {largest} |")
 
 
+def _plates(args):
+    from kulpumpsizer import extracted
+
+    figures = extracted.plate_figures(extracted.coupling(args.netlist))
+    print("| figure | fF |")
+    print("|---|---|")
+    for name, value in figures.items():
+        print(f"| {name} | {value:.1f} |")
+    over = extracted.plates_over(figures)
+    for line in over:
+        print(f"kulpumpsizer: {line}", file=sys.stderr)
+    return 1 if over else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulpumpsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,13 +65,17 @@ def main(argv=None):
     parasitics.add_argument("--ground", action="append", default=["VSS", "0"])
     parasitics.set_defaults(run=_parasitics)
 
+    plates = commands.add_parser("plates", help="flying plate couplings against their bounds")
+    plates.add_argument("netlist")
+    plates.set_defaults(run=_plates)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except (DesignError, ExtractedError) as error:
         print(f"kulpumpsizer: error: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:
         print(f"kulpumpsizer: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0

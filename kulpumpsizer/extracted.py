@@ -32,11 +32,17 @@ def _lines(text):
     return joined
 
 
+def _net(node):
+    # resistance extraction splits a net into nodes named NET__PIECE
+    return node.split("__", 1)[0].upper()
+
+
 def coupling(path):
     """Wiring capacitance between each pair of nets, in fF, from a netlist's C lines.
 
-    Net names are compared without case, as ngspice does. Capacitors between two
-    pieces of one net are dropped.
+    Net names are compared without case, as ngspice does, and the nodes of a net that
+    resistance extraction split are taken together. Capacitors between two pieces of
+    one net are dropped.
     """
     path = pathlib.Path(path)
     try:
@@ -53,7 +59,7 @@ def coupling(path):
         where = f"{path.name} line {number}"
         if len(fields) < 4:
             raise ExtractedError(f"{where}: capacitor line with {len(fields)} fields")
-        first, second = fields[1].upper(), fields[2].upper()
+        first, second = _net(fields[1]), _net(fields[2])
         value = _farads(fields[3], where) * 1e15
         seen += 1
         if first == second:
@@ -75,3 +81,35 @@ def net_total(pairs, net, grounds=("VSS", "0")):
     to_ground = sum(value for key, value in touched.items() if (key - {net}) <= grounds)
     others = {next(iter(key - {net})): value for key, value in touched.items() if not (key - {net}) <= grounds}
     return to_ground, dict(sorted(others.items(), key=lambda item: -item[1]))
+
+
+# flying plates that swing in antiphase, and the bottom plates' load on the drivers, in fF
+PLATE_PAIRS = (("TA", "TB"), ("TA", "NB"), ("TB", "NA"))
+PLATE_COUPLING_MAX = 30.0
+PLATE_GROUND_MAX = 280.0
+
+
+def plate_figures(pairs):
+    """Couplings TA-TB, TA-NB and TB-NA and the load of TA and TB to ground, in fF.
+
+    A pair with no capacitor between two nets that are both in the netlist couples 0 fF,
+    but a flying net missing from the netlist is an error.
+    """
+    present = {name for key in pairs for name in key}
+    for net in ("TA", "TB", "NA", "NB"):
+        if net not in present:
+            raise ExtractedError(f"net {net} has no wiring capacitance in the netlist")
+    figures = {f"{first}-{second}": pairs.get(frozenset((first, second)), 0.0) for first, second in PLATE_PAIRS}
+    for net in ("TA", "TB"):
+        figures[f"{net}-ground"] = net_total(pairs, net)[0]
+    return figures
+
+
+def plates_over(figures, coupling_max=PLATE_COUPLING_MAX, ground_max=PLATE_GROUND_MAX):
+    """The figures above their bound, as text; empty when every one holds."""
+    over = []
+    for name, value in figures.items():
+        limit = ground_max if name.endswith("-ground") else coupling_max
+        if value > limit:
+            over.append(f"{name} {value:.2f} fF is over {limit:g} fF")
+    return over

@@ -66,11 +66,29 @@ def test_garbled_counts(rows, columns):
 
 @pytest.mark.parametrize("keywords", [
     {"dummy": 0.5}, {"dummy": -2.0}, {"side_margin": -1.0}, {"side_margin": "7"},
-    {"end_margin": -0.005}, {"access": "yes"},
+    {"end_margin": -0.005},
 ])
 def test_garbled_ring(keywords):
     with pytest.raises((ValueError, TypeError)):
         area.array_size(4, 7, 30.0, 1.5, **keywords)
+    with pytest.raises((ValueError, TypeError)):
+        area.flying_size(4, 7, 30.0, 1.5, **keywords)
+
+
+@pytest.mark.parametrize("rows, columns", [(0, 7), (4, 0), (4.0, 7), ("4", 7), (None, 7), (True, 7), (2, 7), (6, 7)])
+def test_garbled_flying_counts(rows, columns):
+    with pytest.raises((ValueError, TypeError)):
+        area.flying_size(rows, columns, 30.0, 1.5)
+
+
+def test_flying_gaps_at_their_limits():
+    area.flying_size(4, 7, 30.0, 1.48, unit_gap=0.84)
+    with pytest.raises(ValueError):
+        area.flying_size(4, 7, 30.0, 1.475)
+    with pytest.raises(ValueError):
+        area.flying_size(4, 7, 30.0, 1.5, unit_gap=0.835)
+    with pytest.raises(ValueError):
+        area.flying_size(4, 7, 30.0, 1.5, dummy=0)
 
 
 def test_array_rejects_tight_gap_and_large_unit():
@@ -99,25 +117,32 @@ def test_unit_pitch():
 
 
 def test_flying_array_area():
-    width, height = area.array_size(4, 7, 30.0, 1.5)
-    assert width == pytest.approx(7 * 30 + 6 * 1.5 + 2 * (1.5 + 2.0 + 0.14 + area.SIDE_MARGIN))
-    assert height == pytest.approx(4 * 30 + 3 * 1.775 + 2 * (1.775 + 2.0 + 0.14 + area.END_MARGIN))
-    assert area.array_area(4, 7, 30.0, 1.5) == pytest.approx(31870, rel=0.01)
+    width, height = area.flying_size(4, 7, 30.0, 1.5)
+    assert width == pytest.approx(7 * 30 + 6 * 0.9 + 2 * (1.775 + 2.0 + 0.14 + 6.3))
+    assert height == pytest.approx(4 * 30 + 1.5 + 0.9 + 1.5 + 2 * (1.5 + 2.0 + 0.14 + 0.3))
+    assert area.flying_area(4, 7, 30.0, 1.5) == pytest.approx(31078, rel=0.001)
 
 
-def test_row_gap_with_access():
-    assert area.row_gap(1.5) == pytest.approx(1.775)
-    assert area.row_gap(1.5, access=False) == pytest.approx(1.5)
-    assert area.row_gap(2.0) == pytest.approx(2.0)
+def test_rows_of_one_net_share_a_plate():
+    _, four = area.flying_size(4, 7, 30.0, 1.5)
+    _, eight = area.flying_size(8, 7, 30.0, 1.5)
+    assert eight - four == pytest.approx(4 * 30 + 2 * 1.5 + 2 * 0.9)
+
+
+def test_side_gap_for_bottom_plate_access():
+    assert area.side_gap(1.5) == pytest.approx(1.775)
+    assert area.side_gap(1.775) == pytest.approx(1.775)
+    assert area.side_gap(1.78) == pytest.approx(1.78)
+    assert area.side_gap(2.0) == pytest.approx(2.0)
 
 
 def test_output_array_area():
-    size = area.array_area(4, 5, 30.0, 0.9, same_plate=True, dummy=0, access=False, side_margin=7.0, end_margin=7.0)
+    size = area.array_area(4, 5, 30.0, 0.9, same_plate=True, dummy=0, side_margin=7.0, end_margin=7.0)
     assert size == pytest.approx(23000, rel=0.03)
 
 
 def test_area_without_margin_follows_rules():
-    width, height = area.array_size(1, 1, 30.0, 1.48, dummy=1.0, access=False, side_margin=0, end_margin=0)
+    width, height = area.array_size(1, 1, 30.0, 1.48, dummy=1.0, side_margin=0, end_margin=0)
     assert width == pytest.approx(30 + 2 * (1.48 + 1.0 + 0.14))
     assert height == width
 

@@ -14,13 +14,14 @@ def drawn():
     return build.draw(design.load(ROOT / "design" / "negpump.json"))
 
 
-def test_area_model_matches_drawn_array():
+@pytest.mark.parametrize("rows, columns, gap", [(4, 7, 1.5), (8, 3, 1.48), (4, 1, 2.0)])
+def test_area_model_matches_drawn_array(rows, columns, gap):
     layout = tech.new_layout()
-    array = mim.flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, dummy=2.0)
+    array = mim.flying_array(layout, unit=30.0, rows=rows, columns=columns, gap=gap, dummy=2.0)
     frame = array.cell.dbbox()
-    width, height = area.array_size(4, 7, 30.0, 1.5, dummy=2.0)
-    assert frame.width() == pytest.approx(width, rel=0.01)
-    assert frame.height() == pytest.approx(height, rel=0.01)
+    width, height = area.flying_size(rows, columns, 30.0, gap, dummy=2.0)
+    assert frame.width() == pytest.approx(width, abs=0.01)
+    assert frame.height() == pytest.approx(height, abs=0.01)
 
 
 def test_core_ports_on_bottom_edge(drawn):

@@ -23,13 +23,23 @@ def gds_bytes(tmp_path, name):
     return layout, block, path.read_bytes()
 
 
-def units(block):
-    """Split the array's units into A and B by the nets their vias land on."""
+def networks(block):
+    """Metal of each flying net, traced from its trunk: met4 for NA and NB, met2 and the met3 plates for TA and TB."""
     layout = block.cell.layout()
-    nets = {}
-    for name, metal in (("NA", "met4"), ("NB", "met4"), ("TA", "met2"), ("TB", "met2")):
-        nets[name] = region(block.cell, metal).interacting(port_region(layout, block.ports[name]))
+    met2, met3, met4 = (region(block.cell, name) for name in ("met2", "met3", "met4"))
+    via2 = region(block.cell, "via2")
+    found = {}
+    for name in ("NA", "NB"):
+        found[name] = met4.interacting(port_region(layout, block.ports[name]))
+    for name in ("TA", "TB"):
+        strips = met2.interacting(port_region(layout, block.ports[name]))
+        found[name] = strips + met3.interacting(via2.interacting(strips))
+    return found
 
+
+def units(block):
+    """Split the array's units into A and B by the nets their top vias and bottom plates are on."""
+    nets = networks(block)
     sides = {"A": [], "B": []}
     for instance in block.cell.each_inst():
         child = instance.cell
@@ -38,12 +48,11 @@ def units(block):
         trans = instance.cplx_trans
         capm = region(child, "capm").transformed(trans)
         via3 = region(child, "via3").transformed(trans)
-        via2 = region(child, "via2").transformed(trans)
         top = [name for name in ("NA", "NB") if not (via3 & nets[name]).is_empty()]
-        bottom = [name for name in ("TA", "TB") if not (via2 & nets[name]).is_empty()]
+        bottom = [name for name in ("TA", "TB") if not (capm & nets[name]).is_empty()]
         assert len(top) == 1 and len(bottom) == 1
         assert top[0][1] == bottom[0][1]
-        sides[top[0][1]].append(capm.bbox().center())
+        sides[top[0][1]].append(capm)
     return sides
 
 
@@ -59,24 +68,38 @@ def test_array_is_deterministic(tmp_path):
     assert layout.cells() == count
 
 
-def test_array_is_common_centroid():
+@pytest.mark.parametrize("rows, columns", [(4, 7), (8, 3)])
+def test_array_is_common_centroid(rows, columns):
     layout = tech.new_layout()
-    block = mim.flying_array(layout)
+    block = mim.flying_array(layout, rows=rows, columns=columns)
     sides = units(block)
-    assert len(sides["A"]) == 14
-    assert len(sides["B"]) == 14
+    count = rows * columns // 2
+    assert len(sides["A"]) == count
+    assert len(sides["B"]) == count
 
     grid = round(0.005 / layout.dbu)
     for axis in ("x", "y"):
-        a = sum(getattr(point, axis) for point in sides["A"]) / 14
-        b = sum(getattr(point, axis) for point in sides["B"]) / 14
-        assert abs(a - b) <= grid
+        centres = {side: [getattr(capm.bbox().center(), axis) for capm in found] for side, found in sides.items()}
+        assert abs(sum(centres["A"]) - sum(centres["B"])) / count <= grid
+
+
+@pytest.mark.parametrize("rows, columns", [(4, 7), (8, 3)])
+def test_no_unit_under_the_other_net(rows, columns):
+    layout = tech.new_layout()
+    block = mim.flying_array(layout, rows=rows, columns=columns)
+    nets = networks(block)
+    for side, other in (("A", "B"), ("B", "A")):
+        for capm in units(block)[side]:
+            assert (capm & nets["N" + other]).is_empty()
+            assert (capm & nets["T" + other]).is_empty()
 
 
 def test_pattern_rows():
-    assert mim.flying_pattern(4, 7) == ["ABBABBA", "BAABAAB", "BAABAAB", "ABBABBA"]
-    with pytest.raises(ValueError):
-        mim.flying_pattern(2, 7)
+    assert mim.flying_pattern(4, 7) == ["AAAAAAA", "BBBBBBB", "BBBBBBB", "AAAAAAA"]
+    assert mim.flying_pattern(8, 1) == list("ABBAABBA")
+    for rows in (2, 6):
+        with pytest.raises(ValueError):
+            mim.flying_pattern(rows, 7)
 
 
 def test_capm_side_limit():
@@ -99,6 +122,13 @@ def test_plate_gap_limit():
     mim.flying_array(layout, gap=1.48)
     with pytest.raises(ValueError):
         mim.flying_array(layout, gap=1.475)
+
+
+def test_unit_gap_limit():
+    layout = tech.new_layout()
+    mim.flying_array(layout, unit_gap=0.84)
+    with pytest.raises(ValueError):
+        mim.flying_array(layout, unit_gap=0.835)
 
 
 @pytest.mark.parametrize("maker", ["array", "cap", "unit"])

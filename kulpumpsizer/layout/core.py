@@ -14,11 +14,6 @@ STRAP_WIDTH = 0.5
 LANDING = 0.2  # cut area of a single via stack
 PIN_HEIGHT = 1.0
 
-# each met4 top-plate strap crosses the units of the other net and couples to them, so the
-# straps and the met2 plate strips are kept at 1 um
-TOP_STRAP = 1.0
-PLATE_STRIP = 1.0
-
 
 class Placed:
     """A block placed at an offset, with its ports in the parent's frame."""
@@ -145,7 +140,7 @@ def negpump_core(layout, design):
 
     array = mim.flying_array(
         layout, unit=flying["unit_um"], rows=flying["rows"], columns=flying["columns"],
-        gap=flying["gap_um"], dummy=flying["dummy_um"], strap=PLATE_STRIP, top_strap=TOP_STRAP)
+        gap=flying["gap_um"], dummy=flying["dummy_um"])
     caps = {key: mim.mim_cap(layout, size["w_um"], size["l_um"]) for key, size in design["coupling"].items()}
 
     # rows from the bottom: pins, coupling caps, gate tracks, devices, plate channels, flying array

@@ -136,10 +136,8 @@ def mim_cap(layout, w, l):
 
 
 def flying_pattern(rows, columns):
-    """Rows of "A" and "B", bottom row first, ABBA in both directions."""
-    row_pattern = ["A" if column % 3 == 0 else "B" for column in range(columns)]
-    other = ["B" if side == "A" else "A" for side in row_pattern]
-    pattern = [row_pattern if row % 4 in (0, 3) else other for row in range(rows)]
+    """Rows of one net each, bottom row first, in the order A B B A."""
+    pattern = [("A" if row % 4 in (0, 3) else "B") * columns for row in range(rows)]
 
     # every arrangement asked for must be balanced and common-centroid
     places = {"A": [], "B": []}
@@ -151,7 +149,7 @@ def flying_pattern(rows, columns):
     for axis in (0, 1):
         if sum(place[axis] for place in places["A"]) != sum(place[axis] for place in places["B"]):
             raise ValueError(f"{rows} x {columns} units are not common-centroid")
-    return ["".join(sides) for sides in pattern]
+    return pattern
 
 
 def _dummy_ties(cell, capm, outward, along):
@@ -181,22 +179,26 @@ def _dummy_ties(cell, capm, outward, along):
     _draw(cell, "met4", db.DBox(snap(metal.left), snap(metal.bottom), snap(metal.right), snap(metal.top)))
 
 
-def flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, dummy=2.0, strap=2.0, top_strap=10.0, trunk=5.0):
+def flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, unit_gap=0.9, dummy=2.0, strap=4.0,
+                 top_strap=4.0, trunk=5.0):
     """CA and CB as one common-centroid array of square units, ringed by dummy capm on VSS.
 
-    Top plates are met4 strips over each row (NA upper half, NB lower half) into met4
-    trunks (NA left, NB right). Bottom plates reach a via2 row on met2 strips along
-    the row edges (TA at the top of a row, TB at the bottom) into met2 trunks under
-    the met4 trunks. The cell's lower left corner is at the origin.
+    Each row holds units of one net on one met3 bottom plate, rows in the order A B B A,
+    so that no strip, strap or trunk of one net passes over a unit of the other. A rows
+    reach the met4 (NA) and met2 (TA) trunks on the left, B rows those on the right
+    (NB, TB). The cell's lower left corner is at the origin.
     """
     unit = _check_side(unit, "unit")
     gap = _on_grid(gap, "gap")
+    unit_gap = _on_grid(unit_gap, "unit_gap")
     dummy = _check_side(dummy, "dummy")
     strap = _on_grid(strap, "strap")
     top_strap = _on_grid(top_strap, "top_strap")
     trunk = _on_grid(trunk, "trunk")
     if gap < tech.CAPM_PLATE_GAP:
         raise ValueError(f"gap = {gap} um is under {tech.CAPM_PLATE_GAP:.2f} um between capm on different plates")
+    if unit_gap < tech.CAPM_SPACE:
+        raise ValueError(f"unit_gap = {unit_gap} um is under {tech.CAPM_SPACE} um between capm on one plate")
     if strap < 1.0 or strap > unit / 3:
         raise ValueError(f"strap = {strap} um is outside 1 um to a third of the unit")
     if top_strap < 1.0 or top_strap > unit / 2 - 1.0:
@@ -205,33 +207,40 @@ def flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, dummy=2.0, strap
         raise ValueError(f"trunk = {trunk} um is under 1 um")
     pattern = flying_pattern(rows, columns)
 
-    # units are the B orientation, A is the same cell mirrored
-    quarter = snap(unit / 4)
-    half_band = snap(top_strap / 2)
-    band_b = (snap(quarter - half_band), snap(quarter + half_band))
-    band_a = (snap(unit - band_b[1]), snap(unit - band_b[0]))
-    cell_unit = mim_unit(layout, unit, unit, via_band=band_b, bottom_access=True)
+    # straps and strips cross the dummy strip at the middle of a row, ties keep below them
+    middle = snap(unit / 2)
+    band = (snap(middle - top_strap / 2), snap(middle + top_strap / 2))
+    tie_band = (1.0, snap(min(band[0], middle - strap / 2) - 1.0))
+    cell_unit = mim_unit(layout, unit, unit, via_band=band)
 
-    gap_y = max(gap, snap(ACCESS_DROP + tech.CAPM_MET3_SPACE))
-    pitch_x = snap(unit + gap)
-    pitch_y = snap(unit + gap_y)
-    span_x = snap(columns * pitch_x - gap)
-    span_y = snap(rows * pitch_y - gap_y)
-
+    # a plate reaching past its capm for a via2 column keeps capm.11 from the dummy strip
+    side_gap = max(gap, snap(ACCESS_DROP + tech.CAPM_MET3_SPACE))
+    pitch_x = snap(unit + unit_gap)
+    span_x = snap(columns * pitch_x - unit_gap)
     ring = snap(dummy + TIE_OUT)
-    x0 = snap(trunk + TRUNK_CLEARANCE + ring + gap)
-    y0 = snap(ring + gap_y)
+    x0 = snap(trunk + TRUNK_CLEARANCE + ring + side_gap)
+    y0 = snap(ring + gap)
+    row_y = [y0]
+    for row in range(1, rows):
+        step = unit_gap if pattern[row] == pattern[row - 1] else gap
+        row_y.append(snap(row_y[-1] + unit + step))
+    span_y = snap(row_y[-1] + unit - y0)
     width = snap(2 * x0 + span_x)
     height = snap(2 * y0 + span_y)
+    right_edge = snap(x0 + span_x)
 
     name = (
-        f"flying_array_{_tag(unit)}_{rows}x{columns}_gap{_tag(gap)}_dummy{_tag(dummy)}"
+        f"flying_array_{_tag(unit)}_{rows}x{columns}_gap{_tag(gap)}_{_tag(unit_gap)}_dummy{_tag(dummy)}"
         f"_strap{_tag(strap)}_{_tag(top_strap)}_trunk{_tag(trunk)}"
     )
 
-    left_trunk = db.DBox(0, 0, trunk, height)
-    right_trunk = db.DBox(snap(width - trunk), 0, width, height)
-    bottom_ring = db.DBox(snap(trunk + TRUNK_CLEARANCE), 0, snap(width - trunk - TRUNK_CLEARANCE), snap(y0 - gap_y + tech.CAPM_MET3_ENCLOSURE))
+    def reach(side):
+        rows_of = [row_y[row] for row, sides in enumerate(pattern) if sides[0] == side]
+        return snap(max(rows_of) + max(band[1], middle + strap / 2))
+
+    left_trunk = db.DBox(0, 0, trunk, reach("A"))
+    right_trunk = db.DBox(snap(width - trunk), 0, width, reach("B"))
+    bottom_ring = db.DBox(snap(trunk + TRUNK_CLEARANCE), 0, snap(width - trunk - TRUNK_CLEARANCE), snap(y0 - gap + tech.CAPM_MET3_ENCLOSURE))
     ports = {
         "NA": Port("NA", "met4", left_trunk),
         "TA": Port("TA", "met2", left_trunk),
@@ -247,25 +256,41 @@ def flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, dummy=2.0, strap
 
     # units
     for row, sides in enumerate(pattern):
-        y = snap(y0 + row * pitch_y)
-        for column, side in enumerate(sides):
-            x = snap(x0 + column * pitch_x)
-            if side == "A":
-                trans = db.DTrans(db.DTrans.M0, db.DVector(x, snap(y + unit)))
-            else:
-                trans = db.DTrans(db.DTrans.R0, db.DVector(x, y))
+        for column in range(len(sides)):
+            trans = db.DTrans(db.DTrans.R0, db.DVector(snap(x0 + column * pitch_x), row_y[row]))
             cell.insert(db.DCellInstArray(cell_unit.cell.cell_index(), trans))
 
-    # row straps
-    right_edge = snap(x0 + span_x)
-    for row in range(rows):
-        y = snap(y0 + row * pitch_y)
-        _draw(cell, "met4", db.DBox(0, snap(y + band_a[0]), right_edge, snap(y + band_a[1])))
-        _draw(cell, "met4", db.DBox(x0, snap(y + band_b[0]), width, snap(y + band_b[1])))
-        tb_bottom = snap(y - ACCESS_DROP)
-        ta_top = snap(y + unit + ACCESS_DROP)
-        _draw(cell, "met2", db.DBox(0, snap(ta_top - strap), right_edge, ta_top))
-        _draw(cell, "met2", db.DBox(x0, tb_bottom, width, snap(tb_bottom + strap)))
+    # one met3 plate for each run of rows of one net
+    enclosure = tech.CAPM_MET3_ENCLOSURE
+    runs = []
+    for row, sides in enumerate(pattern):
+        if runs and runs[-1][0] == sides[0]:
+            runs[-1][2] = row
+        else:
+            runs.append([sides[0], row, row])
+    for side, first, last in runs:
+        left = snap(x0 - (ACCESS_DROP if side == "A" else enclosure))
+        right = snap(right_edge + (ACCESS_DROP if side == "B" else enclosure))
+        _draw(cell, "met3", db.DBox(left, snap(row_y[first] - enclosure), right, snap(row_y[last] + unit + enclosure)))
+
+    # bottom plates down a via2 column onto met2, top plates on a met4 strap, each to its trunk
+    for row, sides in enumerate(pattern):
+        y = row_y[row]
+        if sides[0] == "A":
+            column = db.DBox(snap(x0 - ACCESS_SPACE - tech.VIA2_SIZE), y, snap(x0 - ACCESS_SPACE), snap(y + unit))
+        else:
+            column = db.DBox(snap(right_edge + ACCESS_SPACE), y, snap(right_edge + ACCESS_SPACE + tech.VIA2_SIZE), snap(y + unit))
+        cuts = _cuts(cell, "via2", column, tech.VIA2_SIZE, tech.VIA2_SPACE)
+        pad = cuts.enlarged(tech.VIA2_ENCLOSURE, tech.VIA2_ENCLOSURE)
+        pad = db.DBox(snap(pad.left), snap(pad.bottom), snap(pad.right), snap(pad.top))
+        _draw(cell, "met2", pad)
+        strip = (snap(y + middle - strap / 2), snap(y + middle + strap / 2))
+        if sides[0] == "A":
+            _draw(cell, "met2", db.DBox(0, strip[0], pad.right, strip[1]))
+            _draw(cell, "met4", db.DBox(0, snap(y + band[0]), right_edge, snap(y + band[1])))
+        else:
+            _draw(cell, "met2", db.DBox(pad.left, strip[0], width, strip[1]))
+            _draw(cell, "met4", db.DBox(x0, snap(y + band[0]), width, snap(y + band[1])))
 
     # trunks
     for box in (left_trunk, right_trunk):
@@ -273,30 +298,30 @@ def flying_array(layout, unit=30.0, rows=4, columns=7, gap=1.5, dummy=2.0, strap
         _draw(cell, "met2", box)
 
     # dummy ring, capm pieces no longer than a unit on one met3 ring
-    outer = db.DBox(snap(x0 - gap - dummy), snap(y0 - gap_y - dummy), snap(x0 + span_x + gap + dummy), snap(y0 + span_y + gap_y + dummy))
+    outer = db.DBox(snap(x0 - side_gap - dummy), snap(y0 - gap - dummy), snap(right_edge + side_gap + dummy), snap(y0 + span_y + gap + dummy))
     plates = [
-        db.DBox(snap(outer.left - TIE_OUT), snap(outer.bottom - TIE_OUT), snap(outer.right + TIE_OUT), snap(outer.bottom + dummy + tech.CAPM_MET3_ENCLOSURE)),
-        db.DBox(snap(outer.left - TIE_OUT), snap(outer.top - dummy - tech.CAPM_MET3_ENCLOSURE), snap(outer.right + TIE_OUT), snap(outer.top + TIE_OUT)),
-        db.DBox(snap(outer.left - TIE_OUT), snap(outer.bottom - TIE_OUT), snap(outer.left + dummy + tech.CAPM_MET3_ENCLOSURE), snap(outer.top + TIE_OUT)),
-        db.DBox(snap(outer.right - dummy - tech.CAPM_MET3_ENCLOSURE), snap(outer.bottom - TIE_OUT), snap(outer.right + TIE_OUT), snap(outer.top + TIE_OUT)),
+        db.DBox(snap(outer.left - TIE_OUT), snap(outer.bottom - TIE_OUT), snap(outer.right + TIE_OUT), snap(outer.bottom + dummy + enclosure)),
+        db.DBox(snap(outer.left - TIE_OUT), snap(outer.top - dummy - enclosure), snap(outer.right + TIE_OUT), snap(outer.top + TIE_OUT)),
+        db.DBox(snap(outer.left - TIE_OUT), snap(outer.bottom - TIE_OUT), snap(outer.left + dummy + enclosure), snap(outer.top + TIE_OUT)),
+        db.DBox(snap(outer.right - dummy - enclosure), snap(outer.bottom - TIE_OUT), snap(outer.right + TIE_OUT), snap(outer.top + TIE_OUT)),
     ]
     for plate in plates:
         _draw(cell, "met3", plate)
 
-    # ties keep clear of the straps that cross the ring
     pieces = []
     for x in (outer.left, snap(outer.right - dummy)):
         pieces.append((db.DBox(x, outer.bottom, snap(x + dummy), snap(outer.bottom + dummy)), "down", (x, snap(x + dummy))))
         pieces.append((db.DBox(x, snap(outer.top - dummy), snap(x + dummy), outer.top), "up", (x, snap(x + dummy))))
+    quarter = snap(unit / 4)
     for column in range(columns):
         x = snap(x0 + column * pitch_x)
-        along = (snap(x + quarter - half_band), snap(x + unit - quarter + half_band))
+        along = (snap(x + quarter), snap(x + unit - quarter))
         pieces.append((db.DBox(x, outer.bottom, snap(x + unit), snap(outer.bottom + dummy)), "down", along))
         pieces.append((db.DBox(x, snap(outer.top - dummy), snap(x + unit), outer.top), "up", along))
-    for row in range(rows):
-        y = snap(y0 + row * pitch_y)
-        pieces.append((db.DBox(outer.left, y, snap(outer.left + dummy), snap(y + unit)), "left", (snap(y + band_b[0]), snap(y + band_b[1]))))
-        pieces.append((db.DBox(snap(outer.right - dummy), y, outer.right, snap(y + unit)), "right", (snap(y + band_a[0]), snap(y + band_a[1]))))
+    for y in row_y:
+        along = (snap(y + tie_band[0]), snap(y + tie_band[1]))
+        pieces.append((db.DBox(outer.left, y, snap(outer.left + dummy), snap(y + unit)), "left", along))
+        pieces.append((db.DBox(snap(outer.right - dummy), y, outer.right, snap(y + unit)), "right", along))
     for capm, outward, along in pieces:
         _draw(cell, "capm", capm)
         _dummy_ties(cell, capm, outward, along)
