@@ -134,6 +134,117 @@ with Variable Voltage Gain*.
      - iq row at both ff corners
      - by a later part (load bench)
 
+Second round of the plan's review
+---------------------------------
+
+After the core was drawn, one more reader with no part in the plan read the specification, the
+plan, the rules for the parts still to come in :doc:`negpump_core` and the next work items, and
+eleven short ngspice runs of the drawn core were made. A review of the extracted core, driven by
+ideal phases through plate and shifter inverters, added R13. These rows are the second round of
+*Design review of the negpump plan* and keep its ids. The plan (*kulpumpsizer architecture*,
+sections Changes after the core was drawn and Sizing tool) was changed to the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 22 22 20 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - R13
+     - The flying array couples the A and B plates
+     - serious
+     - Extraction gives 178 fF from TA to TB and 93 fF each from TA to NB and from TB to NA,
+       all swinging 2 VDD in antiphase. Driven by ideal phases through plate and shifter
+       inverters, the extracted core draws 25.4 uA at tt, 1.8 V, 3.5 MHz and 10 uA (38%
+       efficiency without oscillator and phases) against 12.1 uA for the schematic, and
+       28.5 uA at ff, 125 C, 1.95 V, 4.5 MHz and no load against the 20 uA limit. Without the
+       three couplings it draws 16.6 uA (58%) and 16.1 uA.
+     - The flying array is drawn as rows of one net each in the order A B B A. The bottom
+       plate of a row is one met3 plate under its own units, and its met4 top-plate strap runs
+       over those units only. The NA and TA trunks are on the left, NB and TB on the right.
+       Each coupling must stay at or below 30 fF.
+     - pytest holding TA-TB, TA-NB and TB-NA to 30 fF each and TA and TB to 0.28 pF to
+       ground, from a committed extraction excerpt, and the plate coupling study of
+       :doc:`runs` (``make study-drivers_tt study-drivers_ff_hot``), in which first-cut
+       kit-device drivers run the extracted core from ideal phases before and after the change
+     - covered now
+   * - S1
+     - Soft start caps the deliverable current
+     - serious
+     - While A = 0.25 V - VNEG is below VDD, the pump delivers at most 2 f CA times the
+       offset, which is 5.8 uA at 0.45 MHz (f_opt/2 at tt with the plan's switching cost) and
+       18 uA at ss_cold, 2 MHz, 22.5 pF and 0.20 V. A larger load pulls VNEG toward VSS
+       (+0.34 V at 0.46 MHz with the plate law as a behavioural source), so a fit bench
+       through negpump_phases fails at f_opt/2 and the 20 uA stretch row fails at ss_cold.
+     - The fit bench drives negpump_core from bench phases at full plate swing.
+       ``kulpumpsizer predict`` reports a load above 2 f CA times the offset as no start, the
+       sizer keeps that limit above the largest load it sizes for, and the datasheet states it
+       as the load at which the pump drops out.
+     - fit bench, a ``predict`` test with a load just past the limit, and the vout_20ua row
+     - by a later part (analysis model and sizing tool)
+   * - S2
+     - Idle N-gates float and forward-bias the clamp drains
+     - serious
+     - In idle SNA and SNB are low, and GNA and GNB sit at VNEG with both clamps off. They
+       follow the decay of VNEG only through the gate capacitance of MNA and MNB. At tt with
+       40 pF and 174 kOhm on VNEG from -1.74 V, VNEG - GNA reaches 0.70 V at -40 C, 0.55 V at
+       27 C and 0.33 V at 125 C, against the 0.3 V forward-bias row.
+     - While idle, the low level of the SNA and SNB drivers is taken from the soft-start rail
+       (VDD - A), so the N-gates rise with VNEG (0.21 V at worst in a run). Another
+       cure is accepted if the disable bench shows it.
+     - disable bench at every corner with the 0.3 V forward-bias row
+     - by a later part (phase generator and disable bench), ``kulpumpsizer:case:gate_nodes``
+   * - S3
+     - The gap cannot be probed on a fault copy
+     - serious
+     - Under a layout fault only nets labelled in the top cell can be probed, and the gap needs
+       TA, TB, NA, NB, GPA, GPB, GNA and GNB. The delay-buffer and switch faults rebuild the
+       layout, so their runs are void and four fault entries crash instead of catching the
+       fault.
+     - These eight nets are labelled on metal in the top cell and in negpump_core as net names
+       that are not ports, and the gap measurement reads them by those names. The faults
+       check is run before the top cell is closed. negpump_core labels only its ports so far.
+     - faults check of ``signoff run`` on no_delay_buffer and switch_tenth
+     - by a later part (top cell)
+   * - S4
+     - The clock window is set at one supply a corner
+     - serious
+     - A supply-independent starving current makes f proportional to 1/VDD, but ripple, gap
+       and iq are judged at 1.62 and 1.95 V at every corner. ss_cold at 1.95 V runs at
+       1.66 MHz, below the 2 MHz floor, where the ripple formula gives 52 mV. ff at 1.62 V
+       runs at 5.4 MHz, above the 4.5 MHz ceiling.
+     - The frequency is predicted and every row is checked at each of the 10 corner and
+       supply points that a locked row uses, and the window is stated over those points.
+     - osc bench at both supplies, and a sizer test over the 10 points
+     - by later parts (sizing tool and oscillator)
+   * - M1
+     - The soft-start time constant is too slow at the fastest clock
+     - minor
+     - After a short at 1.95 V, A must fall by 1.70 V. At 4.5 MHz an 80 ns time constant
+       leaves 0.106 V after one period against 0.05 V, and the first counted edge
+       forward-biases MNA's drain by 0.36 V.
+     - The time constant is at most the fastest period divided by ln((VDD - 0.25)/0.05),
+       about 56 ns, and the 0.3 V forward-bias row is judged on the short bench too.
+     - short bench with the 0.3 V row from one period after the short
+     - by a later part (phase generator and short bench)
+   * - M2
+     - The no-load hand sum agrees only because two terms cancel
+     - minor
+     - At ff, 125 C, 1.95 V and 4.5 MHz the plates drew 11.4 uA with the TA-TB coupling
+       (5.1 uA without) against 4.4 uA budgeted, because the coupling draws 4 C VDD f. The
+       shifters drew 1.0 uA against 5.3 uA budgeted, because each coupling capacitor is in
+       series with its gate.
+     - The efficiency model adds 4 C_TT VDD f for the plate couplings from extraction
+       (2 C_TT VDD f if TB rises only after TA has fallen) and charges each shifter as
+       C_c C_g / (C_c + C_g) VDD f. The no-load check compares every term, not only the sum.
+     - iq row of R5 at ff_hot, compared term by term
+     - by later parts (analysis model and load bench)
+
 Second review
 -------------
 
@@ -192,13 +303,13 @@ benches, and set the window of the short bench (A6).
      - rule adopted
      - test or run that covers it
      - status
-   * - S1
+   * - E1
      - A stopped clock leaves two switches on, and the next enable overstresses MPA.
      - negpump_phases takes EN, holds P3 and P4 low while EN is low, and on enable turns on
        the switch pair that matches TA and TB before any drive edge.
      - re-enable bench with VNEG charged and the gate nodes leaked
      - not built yet, pending row ``kulpumpsizer:case:reenable``
-   * - S2
+   * - E2
      - Forward bias of the well junctions has no limit, and the parasitic NPN is not
        simulated.
      - forward_max_v of the start-up and short benches at most 0.3 V at every corner, with
@@ -241,7 +352,7 @@ parts still to come, were rewritten from these cases.
    * - A2
      - The switch pair that matches TA and TB is undefined when both are at one level.
      - serious
-     - Reasoned. After a disable or at power-on TA equals TB, so rule S1 names no pair.
+     - Reasoned. After a disable or at power-on TA equals TB, so rule E1 names no pair.
      - One idle state, both plates high, and a fixed enable sequence: TA falls, then P4
        rises.
      - rule adopted; not built (``kulpumpsizer:case:reenable``)
@@ -353,7 +464,7 @@ it says so. The rules in :doc:`negpump_core` were rewritten once more from these
      - A common-mode restore path for GNA and GNB while EN is low. The reader also proposed a
        current or charge limit for the clamp drains, which would ease the 0.3 V rule and is
        not adopted.
-     - open (``kulpumpsizer:case:gate_nodes``)
+     - open, cure in S2 not built (``kulpumpsizer:case:gate_nodes``)
    * - B4
      - A current load while disabled.
      - serious
@@ -365,7 +476,7 @@ it says so. The rules in :doc:`negpump_core` were rewritten once more from these
    * - B5
      - The plan gates the ring oscillator with EN, so the half-period in progress never ends.
      - serious
-     - Reasoned. With CLK stopped by EN, P3 or P4 stays high, which is case S1 again, and in
+     - Reasoned. With CLK stopped by EN, P3 or P4 stays high, which is case E1 again, and in
        idle there is no clock to sample an enable.
      - The ring runs until the phase register reaches idle, EN starts the ring, and the first
        boundary ends the first full half-period.
@@ -433,7 +544,8 @@ it says so. The rules in :doc:`negpump_core` were rewritten once more from these
        (short_ff_cold_charged_lag60n).
      - A falls to within 0.05 V of its final value within a clock period, a time constant
        of about 80 ns or less.
-     - rule adopted; not built (``kulpumpsizer:case:soft_start``)
+     - rule adopted, then tightened to about 56 ns by M1; not built
+       (``kulpumpsizer:case:soft_start``)
    * - C11
      - The tracker itself.
      - minor

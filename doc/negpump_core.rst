@@ -92,14 +92,19 @@ Layout
 ------
 
 The layout is drawn by ``python3 -m kulpumpsizer layout`` with klayout.db from the same design
-file that the netlist writer reads. The flying capacitors are one array of 4 by 7 units, ABBA
-in both directions (rows A B B A B B A and B A A B A A B), with a 2 um strip of dummy capm
-around it tied to VSS on both plates. Units on different bottom plates keep 1.5 um between
-capm edges across a row and 1.775 um between rows, because each bottom plate reaches past its
-capm for a row of via2 onto a met2 strip. Each row carries two 1 um met4 straps over the units,
-one for NA and one for NB, and each unit has via3 only under the strap of its own net. The
-straps and strips end in met4 and met2 trunks on the left (NA, TA) and right (NB, TB) of the
-array. No device is placed under the flying array, because its plates swing.
+file that the netlist writer reads. The flying capacitors are one array of 4 rows of 7 units,
+each row on one net, in the order A B B A from the bottom, so the array is common-centroid in
+both directions. A 2 um strip of dummy capm rings the array and is tied to VSS on both plates.
+The units of a row share one met3 bottom plate and keep 0.9 um between capm edges (capm.2a),
+and the two B rows share one plate. Rows of different nets keep 1.5 um (capm.2b and Magic's
+capm.11). Each row's plate reaches a column of via2 at one end, the left end for A and the
+right end for B, and a 4 um met2 strip runs from there under the dummy strip to the met2 trunk
+of its net. A 4 um met4 strap along the middle of each row lands on the via3 of its own units
+and runs the same way to the met4 trunk. NA and TA have their trunks on the left, NB and TB on
+the right. No strip, strap or trunk of one net passes over a unit of the other, because every
+coupling between the A and B plates is switched through twice VDD each half period. The
+extracted couplings are in :doc:`runs`, section Bottom-plate capacitance. No device is placed
+under the flying array, because its plates swing.
 
 Under the array, the pfet switches and pfet clamps share one n-well tied to VSS by a closed n+
 ring, and the nfet switches and nfet clamps sit in one deep n-well island: a p+ ring to VNEG
@@ -153,8 +158,12 @@ stay between 0.20 and 0.28 V at every corner. Above that the junctions pass 0.3 
 gate-drain voltage, which is close to the on level of GPA plus the offset, passes 2.05 V at the
 fast corners. Below it the start-up current, about 2 f CA times the offset, no longer exceeds
 20 uA at 2 MHz. A must fall to within 0.05 V of its final value within one clock period when
-VNEG rises, which a first-order time constant of about 80 ns or less provides. A slow rise is
-harmless and only lengthens start-up.
+VNEG rises, so that the first counted edge after a short stays within 0.3 V. A first-order
+tracker does this with a time constant of at most the clock period divided by
+ln((VDD - 0.25)/0.05), taken at the fastest clock that the oscillator gives at that supply. This
+is 63 ns at 4.5 MHz and 1.95 V (A falls by 1.70 V after a short), and 56 ns at 5.4 MHz and
+1.62 V, the fast corner's clock at the low supply in finding S4. A slow rise is harmless and
+only lengthens start-up.
 
 With 1.04 nF on VNEG the pump takes 43 us to start at ss_cold. Any law that keeps every
 junction within 0.3 V delivers at most about 2 f CA 0.3 V, so this start-up is judged on
