@@ -6,8 +6,9 @@ SOURCES := $(wildcard kulpumpsizer/*.py kulpumpsizer/layout/*.py)
 SETUP := build/setup.stamp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := build/extracted/negpump_core.spice
 
-.PHONY: all netlists layouts cells test pytest signoff study clean
+.PHONY: all netlists layouts cells test pytest signoff study wiring clean
 
 all: netlists layouts
 
@@ -32,15 +33,20 @@ cells: $(NETLISTS)
 
 test: pytest signoff
 
-pytest: all
+pytest: all $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
+
+# wiring capacitors of the extracted core, the excerpt that tests/test_extracted.py holds to its bounds
+WIRING := tests/cases/negpump_core_wiring.spice
+wiring: $(EXTRACTED)
+	{ echo "* wiring capacitors of negpump_core, written by make wiring from $(EXTRACTED)"; \
+		grep -E '^(\.subckt|C|\.ends)' $(EXTRACTED); } > $(WIRING)
 
 signoff: all
 	signoff run signoff/negpump.toml
 
 # studies of the core alone with ideal phases, one folder a run
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-EXTRACTED := build/extracted/negpump_core.spice
 
 # one study a line: its deck, then settings of .param lines, of the .lib section (lib) and of .temp (temp)
 STUDY_startup_full := core_startup drive=1.95
@@ -102,7 +108,15 @@ STUDY_idle_start_ss_cold_1nf := core_idle_start law=3 cload=1.04n stop=80u
 STUDY_idle_start_ss_cold_2mhz_20ua := core_idle_start law=3 period=500n load=20u stop=20u
 STUDY_short_ff_cold_charged_lag500n := core_short start=1 mode=3 lag=500n
 STUDY_short_ff_cold_charged_lag60n := core_short start=1 mode=3 lag=60n
-STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted
+
+# plate and shifter drivers on the extracted core, or on another netlist given as DRIVERS_CORE
+DRIVERS_CORE ?= $(EXTRACTED)
+DRIVERS_tt := core_drivers
+DRIVERS_ff_hot := core_drivers lib=ff temp=125 vdd=1.95 period=222n iload=0
+# each netlist writes its own folder, so runs before and after a layout change are kept side by side
+DRIVERS_TAG ?= $(if $(filter $(EXTRACTED),$(DRIVERS_CORE)),extracted,$(if $(filter cells/negpump_core.spice,$(DRIVERS_CORE)),schematic,$(basename $(notdir $(DRIVERS_CORE)))))
+
+STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted drivers_tt drivers_ff_hot
 
 setting_key = $(word 1,$(subst =, ,$(1)))
 setting_value = $(word 2,$(subst =, ,$(1)))
@@ -112,7 +126,7 @@ edit = $(if $(filter lib,$(call setting_key,$(1))),s|^\.lib \(.*\) [a-z]*$$|.lib
 # run name, deck, settings, core netlist; every setting must land and every measurement must print
 define study_run
 	mkdir -p build/study/$(1)
-	sed -e "s|@ROOT@/cells/negpump_core.spice|$(CURDIR)/$(or $(4),cells/negpump_core.spice)|" \
+	sed -e "s|@ROOT@/cells/negpump_core.spice|$(abspath $(or $(4),cells/negpump_core.spice))|" \
 		-e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" \
 		$(foreach setting,$(3),-e "$(call edit,$(setting))") \
 		benches/study/$(2).sp > build/study/$(1)/$(2).sp
@@ -128,9 +142,29 @@ study: $(STUDIES:%=study-%)
 study-startup_extracted: $(EXTRACTED) benches/study/core_startup.sp
 	$(call study_run,startup_extracted,core_startup,drive=1.95,$(EXTRACTED))
 
+study-drivers_tt study-drivers_ff_hot: study-drivers_%: $(DRIVERS_CORE) benches/study/core_drivers.sp
+	$(call study_run,drivers_$*_$(DRIVERS_TAG),core_drivers,$(wordlist 2,99,$(DRIVERS_$*)),$(DRIVERS_CORE))
+
 study-%: cells/negpump_core.spice benches/study/$$(word 1,$$(STUDY_$$*)).sp
 	$(if $(STUDY_$*),,$(error no study named $*))
 	$(call study_run,$*,$(word 1,$(STUDY_$*)),$(wordlist 2,99,$(STUDY_$*)))
+
+# ideal-switch runs of the branch model, written with their parameters to the cases that tests/test_branch.py reads
+BRANCH_FREQS := 500k 3.5meg 20meg
+BRANCH_RUNS := $(BRANCH_FREQS:%=branch-ideal-%)
+.PHONY: branch-ideal $(BRANCH_RUNS)
+
+branch-ideal: $(BRANCH_RUNS)
+	{ echo "# written by make branch-ideal from benches/study/branch_ideal.sp, one run a row"; \
+		echo "vdd,load,cap,cout,r_charge,r_transfer,dead,freq,peak,mean,ripple"; \
+		for freq in $(BRANCH_FREQS); do \
+			awk '/^parameters /{row = $$2} /^(peak|mean|ripple) /{value[$$1] = $$3} \
+				END{print row "," value["peak"] "," value["mean"] "," value["ripple"]}' \
+				build/study/branch_ideal_$$freq/branch_ideal.out; \
+		done; } > tests/cases/branch_ideal.csv
+
+$(BRANCH_RUNS): branch-ideal-%: benches/study/branch_ideal.sp
+	$(call study_run,branch_ideal_$*,branch_ideal,freq=$*)
 
 $(EXTRACTED): $(LAYOUTS) cells/negpump_core.spice
 	signoff extract signoff/negpump.toml negpump_core

@@ -3,43 +3,46 @@ Recorded runs
 
 Every figure on this page comes from the commands shown, run on 2026-12-23 on an 8-core machine
 of the project's kind, with design/negpump.json as committed. The times, capacitances and area
-were taken in the change that added the first pump core layout. The study figures were taken
-with the netlist that gives every MOS finger its source and drain areas, in the changes that
-added each deck. Runs marked two cores were started under ``taskset -c 0,1``.
+were taken in the change that redrew the flying array in rows of one net. The study figures of
+the core were taken with the netlist that gives every MOS finger its source and drain areas, in
+the changes that added each deck. Runs marked two cores were started under ``taskset -c 0,1``.
 
 Sign-off and extraction times
 -----------------------------
 
 The whole ``signoff run`` holds only negpump_core so far, and no bench. DRC (the kit's KLayout
-deck and Magic's full rules) takes most of the time. Each figure is the range of three runs,
-timed with ``/usr/bin/time -f "%e s"``.
+deck and Magic's full rules) takes most of the time. Each figure is the range of the runs
+shown, timed with ``/usr/bin/time -f "%e s"`` while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - command
-     - 8 cores
-     - two cores
+     - 8 cores, three runs
+     - two cores, two runs
    * - ``signoff run signoff/negpump.toml``
-     - 4.7 to 7.5 s
-     - 4.1 to 5.0 s
+     - 6.1 to 8.8 s
+     - 6.3 to 6.7 s
    * - ``signoff extract signoff/negpump.toml negpump_core``
-     - 1.1 to 1.2 s
-     - 1.1 to 1.3 s
+     - 2.6 to 3.3 s
+     - 2.3 to 2.5 s
 
 The extracted core holds 58 cap_mim_m3_1 devices (28 flying units, 4 coupling capacitors and
-26 shorted dummy pieces) and 24 MOS fingers. Extraction is capacitance only (``parasitics =
-"c"``), which is why it takes about a second where finding R3 of the plan's review expected 2
-to 3 minutes for 256 MIM units. That figure was for resistance extraction, so the budget for CI
+26 shorted dummy pieces) and 24 MOS fingers. The core is extracted with resistance
+(``parasitics = "rc"``), as the plan asks of every cell with MOS devices, which gives about
+1,460 wire resistors and splits each net into pieces named NET__*. This takes about 3 s where
+finding R3 of the plan's review expected 2 to 3 minutes for 256 MIM units, so the budget for CI
 is rewritten once the load bench runs on the extracted top cell and its time is known.
 
 Bottom-plate capacitance
 ------------------------
 
-Wiring capacitance of the flying plates, from ``signoff extract signoff/negpump.toml
-negpump_core`` followed by ``python3 -m kulpumpsizer parasitics
-build/extracted/negpump_core.spice --net TA --net TB --net NA --net NB``. Ground is VSS, which
-is also the substrate of the extracted cell.
+Wiring capacitance of the flying plates, from ``make wiring`` (``signoff extract
+signoff/negpump.toml negpump_core`` and the capacitor lines copied to
+tests/cases/negpump_core_wiring.spice) followed by ``python3 -m kulpumpsizer parasitics
+build/extracted/negpump_core.spice --net TA --net TB --net NA --net NB`` and ``python3 -m
+kulpumpsizer plates build/extracted/negpump_core.spice``. The pieces of a net are summed. Ground
+is VSS, which is also the substrate of the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -48,47 +51,47 @@ is also the substrate of the extracted cell.
      - to ground (fF)
      - largest couplings (fF)
    * - TA
-     - 278.4
-     - TB 178.0, NA 108.0, NB 93.3
+     - 234.9
+     - NA 216.2, TB 19.8, GPA 0.1
    * - TB
-     - 281.3
-     - TA 178.0, NB 109.1, NA 93.3
+     - 204.8
+     - NB 214.1, TA 19.8, NA 0.1
    * - NA
-     - 51.2
-     - TA 108.0, TB 93.3
+     - 34.8
+     - TA 216.2, VNEG 1.7, NB 1.6
    * - NB
-     - 68.9
-     - TB 109.1, TA 93.3
+     - 49.2
+     - TB 214.1, NA 1.6, VNEG 1.6
 
-The bottom plates carry 0.28 pF each to ground, inside the 0.2 to 0.35 pF of finding R4. A
-hand estimate from Magic's coefficients gives 190 to 340 fF for TA. The lower figure counts
-only the area of the 14 met3 plates (12,961 um2 at 12.37 aF/um2, 160 fF) and of the met2
-strips and trunk (1,601 um2 at 17.5 aF/um2, 28 fF). The upper one adds the full fringe of
-every plate edge (1,704 um at 40.99 aF/um, 70 fF) and of the met2 (2,130 um at 37.76 aF/um,
-80 fF), of which neighbouring plates and strips shield a part.
+The three couplings between plates that switch in antiphase are TA-TB 19.8 fF, TA-NB 0.03 fF
+and TB-NA 0.06 fF, each within the 30 fF bound that tests/test_extracted.py holds. TA-TB is
+the sidewall of the met3 plates where an A row meets a B row, 1.22 um apart over two edges of
+216 um. Before the change the array had rows of mixed units (A B B A B B A and B A A B A A B),
+and the same extraction gave TA-TB 178.0 fF and TA-NB and TB-NA 93.3 fF each, from met2
+strips under the plates of the other net and met4 straps across its units.
 
-Two couplings were not in the plan's budget:
+The bottom plates carry 0.23 and 0.20 pF to ground, below the 0.28 pF of the mixed rows. TA has
+two plates (rows 0 and 3) and TB one plate over both middle rows, so TA has more edge. A hand
+estimate from Magic's coefficients gives 232 fF for TA: the two met3 plates (13,079 um2 at
+12.37 aF/um2, 162 fF, and 985 um of edge at 40.99 aF/um, 40 fF), the met2 trunk, strips and pads
+(692 um2 at 17.5 aF/um2 and 290 um of edge at 37.76 aF/um, 23 fF), and the met2 run from the
+trunk down to the TA pin (7 fF).
 
-- TA to TB, 0.18 pF. It comes from the met2 strip of each row running 0.7 um under the plates
-  of the other net and from the sidewalls of neighbouring plates of the common-centroid
-  array. TA and TB swing in antiphase, so it is switched as twice its value.
-- TA to NB and TB to NA, 0.09 pF. Each met4 top-plate strap crosses the units of the other net.
-  Magic ignores the capm between them and books the coupling to the bottom plate. The straps
-  were narrowed from 4 um to 1 um for this reason, which took the figure down from 0.20 pF.
-
-Together they add roughly 0.5 pF of switched capacitance to each plate, so the plan's 3.2 uA
-for bottom plates at tt and 3.5 MHz is likely to be low. The efficiency and no-load budgets
-are rewritten from the load bench on the extracted top cell.
+NA to TA (216 fF) and NB to TB (214 fF) come from the 4 um met4 strap over each row's capm.
+Magic books met4 over capm as coupling to the bottom plate, although the capm is the top plate
+itself, so the extracted netlist holds about 0.9% more flying capacitance than the silicon. A
+10 um strap gave 435 fF, which is why the strap was kept at 4 um.
 
 Area
 ----
 
-``signoff run`` reports negpump_core.area_um2 = 42355 (238.88 by 177.3 um). The flying array
-alone is 238.88 by 133.755 um (31,951 um2), within 1% of ``kulpumpsizer.area.array_size``
-for 4 by 7 units of 30 um at a 1.5 um gap (a test holds the two together). Rows sit 1.775 um apart instead
-of 1.5 um, because each bottom plate reaches 0.435 um past its capm for its via2 row and must
-still keep 1.34 um from the next row's capm (capm.11). The strip of about 10,000 um2 under the
-array holds the switches, clamps and coupling capacitors in a quarter of its length, and is
+``signoff run`` reports negpump_core.area_um2 = 41348 (235.83 by 175.33 um). The flying array
+alone is 235.83 by 131.78 um (31,078 um2), the figure that ``kulpumpsizer.area.flying_size``
+gives for 4 rows of 7 units of 30 um at a 1.5 um gap (a test holds the two together for three
+arrangements). Units of a row sit 0.9 um apart on their shared plate. The dummy strip sits
+1.775 um from the row ends, because each plate reaches 0.435 um past its capm for its via2
+column and must still keep 1.34 um from the dummy capm (capm.11). The strip of 43.55 um under
+the array holds the switches, clamps and coupling capacitors in a quarter of its length, and is
 where the plate drivers of negpump_phases are expected to go.
 
 Start-up study of the core
@@ -594,3 +597,97 @@ VSS. The same run with a 0.2 V offset (reenable_ff_cold_fall_charged_offset02) g
 2.06 V, so the cause is the gate node and not the plate law. GNA and GNB carry their idle
 charge into the first periods after the enable (0.71 V at ff_cold after 35 periods).
 
+Plate coupling study
+--------------------
+
+benches/study/core_drivers.sp drives negpump_core through first-cut drivers built from
+nfet_01v8 and pfet_01v8, with ideal P1 to P4 at their inputs (10 ns of dead time, 1 ns edges).
+Each plate driver is three inverters of 1/2, 2/4 and 10/20 um (nfet/pfet) and each shifter
+driver two inverters of 0.42/0.84 and 1/2 um, all 0.3 um long. The plate drivers, the shifter
+drivers and the core's VDD pin have supplies of their own. VNEG carries 40 pF and the load. The
+run starts near steady state, and every figure is the mean over the 12 periods after the first
+10. The tt run is at 27 C, 1.8 V, 3.5 MHz and 10 uA, and the ff_hot run at 125 C, 1.95 V,
+4.5 MHz and no load. The oscillator and the phase generator are not included.
+
+``make study-drivers_tt study-drivers_ff_hot`` runs the deck on
+build/extracted/negpump_core.spice (the after column) into build/study/drivers_tt_extracted and
+drivers_ff_hot_extracted. DRIVERS_CORE names another netlist, and its runs are written to
+folders named after it. The before column is the extraction of the mixed-row array of commit
+138dfe1 with the same resistance extraction, and the schematic column is
+cells/negpump_core.spice, which has no wiring capacitance::
+
+    git worktree add ../before 138dfe1
+    sed -i 's/^ports = .*/&\nparasitics = "rc"/' ../before/signoff/negpump.toml
+    make -C ../before layouts && (cd ../before && signoff extract signoff/negpump.toml negpump_core)
+    cp ../before/build/extracted/negpump_core.spice /tmp/negpump_core_before_rc.spice
+    make study-drivers_tt study-drivers_ff_hot DRIVERS_CORE=/tmp/negpump_core_before_rc.spice
+    make study-drivers_tt study-drivers_ff_hot DRIVERS_CORE=cells/negpump_core.spice
+
+A run takes about 19 s on one core with the capacitance-only netlist and about 60 s with the
+resistance extraction. The capacitance-only extraction of the mixed rows gave the same before
+figures within 0.01 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - before (mixed rows)
+     - after (rows of one net)
+   * - tt, mean VNEG
+     - -1.747 V
+     - -1.729 V
+     - -1.743 V
+   * - tt, plate drivers
+     - 11.45 uA
+     - 24.99 uA
+     - 15.42 uA
+   * - tt, shifter drivers
+     - 0.89 uA
+     - 1.15 uA
+     - 1.15 uA
+   * - tt, total
+     - 12.33 uA
+     - 26.14 uA
+     - 16.56 uA
+   * - tt, efficiency
+     - 78.7%
+     - 36.8%
+     - 58.5%
+   * - ff_hot, mean VNEG
+     - -1.948 V
+     - -1.929 V
+     - -1.944 V
+   * - ff_hot, plate drivers
+     - 2.32 uA
+     - 21.24 uA
+     - 7.79 uA
+   * - ff_hot, shifter drivers
+     - 1.41 uA
+     - 1.77 uA
+     - 1.77 uA
+   * - ff_hot, total
+     - 3.73 uA
+     - 23.00 uA
+     - 9.56 uA
+
+The core's VDD pin draws no current in any run, because neither netlist holds the deep n-well
+junction. The plate drivers carry the load current as well.
+
+The change saves 9.57 uA at tt and 13.44 uA at ff_hot. By hand, the three couplings fall from
+0.365 pF to 0.020 pF and are switched as 4 C VDD f (8.69 uA at tt, 12.10 uA at ff_hot), and the
+plates' capacitance to ground falls by 0.119 pF on TA and TB and 0.036 pF on NA and NB, each
+switched as C VDD f (0.98 uA at tt, 1.37 uA at ff_hot). The sums, 9.67 and 13.47 uA, are within
+1% of the runs. The estimate that led to the change, about 7 and 10 uA for the
+couplings alone. That figure is 4 C VDD f over 0.27 pF, about 30% low against the 0.365 pF
+extracted, and a run of the before netlist with the three coupling capacitors deleted (Cw21,
+Cw26 and Cw28 of its capacitance-only extraction) drew 9.09 and 12.76 uA less than the before
+run, against 9.18 and 12.81 uA by hand.
+
+From the schematic to the before extraction, the plate drivers draw 13.54 uA more at tt and
+18.92 uA more at ff_hot, and a hand sum of C VDD f for TA and TB to ground (0.56 pF) and NA and
+NB to ground (0.12 pF) with 4 C VDD f for the couplings gives 13.46 and 18.78 uA.
+
+Before the change the no-load current at ff_hot passed the 20 uA of the iq row before the
+oscillator and the phase generator were counted. After it, 9.56 uA leaves about 10 uA for them
+and for leakage. At tt the efficiency of the core with its drivers is 58.5%.
