@@ -168,11 +168,14 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        plate of a row is one met3 plate under its own units, and its met4 top-plate strap runs
        over those units only. The NA and TA trunks are on the left, NB and TB on the right.
        Each coupling must stay at or below 30 fF.
-     - pytest holding TA-TB, TA-NB and TB-NA to 30 fF each and TA and TB to 0.28 pF to
-       ground, from a committed extraction excerpt, and the plate coupling study of
-       :doc:`runs` (``make study-drivers_tt study-drivers_ff_hot``), in which first-cut
-       kit-device drivers run the extracted core from ideal phases before and after the change
-     - covered now
+     - tests/test_extracted.py holds TA-TB, TA-NB and TB-NA to 30 fF each and TA and TB to
+       0.28 pF to ground, from the committed excerpt of the core's extraction, with cases just
+       past each bound and the mixed-row excerpt failing; tests/test_layout_mim.py checks that
+       no unit lies under metal of the other net. The plate coupling study of :doc:`runs`
+       (``make study-drivers_tt study-drivers_ff_hot``) runs first-cut kit-device drivers on
+       the extracted core before and after the change.
+     - covered now: TA-TB 19.8 fF, TA-NB and TB-NA under 0.1 fF; 16.6 uA and 58.5% at tt,
+       9.6 uA at ff_hot and no load, against 26.1 uA and 23.0 uA before
    * - S1
      - Soft start caps the deliverable current
      - serious

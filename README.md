@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` installs the Python packages the tool imports (numpy, scipy, pandas, matplotlib, pytest, klayout) with pip, then writes every netlist under build/cells and every layout under build/gds from design/negpump.json. `make test` runs pytest and then `signoff run signoff/negpump.toml`. `make cells` refreshes the committed netlists in cells/ from the design. `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
+`make` installs the Python packages the tool imports (numpy, scipy, pandas, matplotlib, pytest, klayout) with pip, then writes every netlist under build/cells and every layout under build/gds from design/negpump.json. `make test` runs pytest and then `signoff run signoff/negpump.toml`. `make cells` refreshes the committed netlists in cells/ from the design, and `make wiring` the excerpt of the core's extracted wiring capacitance that tests/test_extracted.py holds to the plate-coupling bounds (`python3 -m kulpumpsizer plates` prints them). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
 ## Tools needed
 
