@@ -8,9 +8,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/negpump_core.spice
 
-.PHONY: all netlists layouts cells test pytest signoff study wiring clean
+.PHONY: all netlists layouts cells test pytest signoff study wiring sized clean
 
-all: netlists layouts
+LIMITS := signoff/negpump.limits.toml
+DEVICES := build/design/devices.csv
+SIZED := build/design/negpump.json
+
+all: netlists layouts $(DEVICES) $(SIZED)
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -26,6 +30,19 @@ $(NETLISTS) &: $(DESIGN) $(SOURCES) $(SETUP)
 
 $(LAYOUTS) &: $(DESIGN) $(SOURCES) $(SETUP)
 	$(PYTHON) -m kulpumpsizer layout --design $(DESIGN) --out build/gds
+
+# device table from single-device runs at every corner, and the sizes chosen from it; both are
+# committed in design/ and compared with these by signoff's rebuilt check
+$(DEVICES): $(LIMITS) $(DESIGN) tests/cases/negpump_core_wiring.spice kulpumpsizer/characterise.py kulpumpsizer/devices.py $(SETUP)
+	$(PYTHON) -m kulpumpsizer characterise --out $@
+
+$(SIZED): $(LIMITS) design/devices.csv $(SOURCES) $(SETUP)
+	$(PYTHON) -m kulpumpsizer size --out $@
+
+# refresh the committed device table and design from fresh ones
+sized: $(DEVICES) $(SIZED)
+	cp $(DEVICES) design/devices.csv
+	cp $(SIZED) design/negpump.json
 
 # refresh the committed netlists from the design
 cells: $(NETLISTS)

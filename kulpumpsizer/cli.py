@@ -2,7 +2,10 @@ import argparse
 import sys
 
 from kulpumpsizer.design import DesignError
+from kulpumpsizer.devices import DeviceError
 from kulpumpsizer.extracted import ExtractedError
+from kulpumpsizer.model import ModelError
+from kulpumpsizer.sizing import SizingError
 
 
 def _netlist(args):
@@ -45,6 +48,65 @@ def _plates(args):
     return 1 if over else 0
 
 
+def _characterise(args):
+    from kulpumpsizer import characterise
+
+    path = characterise.write_table(args.limits, args.design, args.wiring, args.out, args.jobs)
+    print(f"wrote {path}")
+
+
+def _size(args):
+    from kulpumpsizer import sizing
+
+    limits, evaluator = sizing.load_inputs(args.limits, args.devices, args.kit)
+    load = args.load_ua * 1e-6
+    vdd_range = (args.vdd_min, args.vdd_max) if args.vdd_min is not None or args.vdd_max is not None else None
+    if vdd_range is not None and None in vdd_range:
+        raise sizing.SizingError("give both --vdd-min and --vdd-max")
+    if args.pareto:
+        print("| area (um2) | efficiency at tt (%) | flying units | output units | MPA (um) | MNA (um) | clock (MHz) |")
+        print("|---|---|---|---|---|---|---|")
+        for key, candidate, score in sizing.pareto(evaluator, load, vdd_range):
+            print(f"| {key} | {score:.1f} | {candidate.flying_units} | {candidate.output_units} | "
+                  f"{candidate.pfet_um:g} | {candidate.nfet_um:g} | {candidate.clock_mhz:g} |")
+        return 0
+    chosen = sizing.size(evaluator, load, vdd_range)
+    data = sizing.design_data(chosen, load, args.kit)
+    for line in sizing.report(evaluator, chosen, load, vdd_range):
+        print(line)
+    print(f"wrote {sizing.write_design(data, args.out)}")
+    return 0
+
+
+def _predict(args):
+    from kulpumpsizer import design as design_file, sizing
+
+    limits, evaluator = sizing.load_inputs(args.limits, args.devices, None)
+    design = design_file.load(args.design)
+    if args.corner not in limits["corners"]:
+        raise sizing.SizingError(f"{args.limits}: no corner named {args.corner!r}")
+    candidate = sizing.candidate_of(design)
+    vdd = args.vdd if args.vdd is not None else limits["corners"][args.corner]["vdd"]
+    load = (design["load_ua"] if args.load_ua is None else args.load_ua) * 1e-6
+    freq = None if args.freq_mhz is None else args.freq_mhz * 1e6
+    cout = None if args.cout_pf is None else args.cout_pf * 1e-12
+    figures = evaluator.figures(candidate, args.corner, vdd, load, freq=freq, cout=cout)
+    print(f"corner = {args.corner}")
+    print(f"vdd_v = {vdd:g}")
+    print(f"freq_mhz = {figures['freq_mhz']:.4g}")
+    print(f"load_ua = {load * 1e6:g}")
+    print(f"dropout_ua = {figures['dropout_ua']:.4g}")
+    if not figures["start"]:
+        print(f"no start: the load of {load * 1e6:g} uA is above the {figures['dropout_ua']:.3g} uA that soft start delivers")
+        return 1
+    print(f"vout_max_v = {figures['vout_max_v']:.4f}")
+    print(f"vout_mean_v = {figures['vout_mean_v']:.4f}")
+    print(f"ripple_mv = {figures['ripple_mv']:.2f}")
+    print(f"idd_ua = {figures['idd_ua']:.3f}")
+    print(f"efficiency_pct = {figures['efficiency_pct']:.2f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulpumpsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,10 +131,40 @@ def main(argv=None):
     plates.add_argument("netlist")
     plates.set_defaults(run=_plates)
 
+    characterise = commands.add_parser("characterise", help="simulate single devices at every corner into the device table")
+    characterise.add_argument("--limits", default="signoff/negpump.limits.toml")
+    characterise.add_argument("--design", default="design/negpump.json")
+    characterise.add_argument("--wiring", default="tests/cases/negpump_core_wiring.spice")
+    characterise.add_argument("--out", default="design/devices.csv")
+    characterise.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the core count)")
+    characterise.set_defaults(run=_characterise)
+
+    size = commands.add_parser("size", help="choose the macro's sizes from the limits and the device table")
+    size.add_argument("--limits", default="signoff/negpump.limits.toml")
+    size.add_argument("--devices", default="design/devices.csv")
+    size.add_argument("--kit", default="sky130A")
+    size.add_argument("--out", default="design/negpump.json")
+    size.add_argument("--load-ua", type=float, default=10.0)
+    size.add_argument("--vdd-min", type=float, default=None)
+    size.add_argument("--vdd-max", type=float, default=None)
+    size.add_argument("--pareto", action="store_true", help="print the front of area against efficiency at tt")
+    size.set_defaults(run=_size)
+
+    predict = commands.add_parser("predict", help="predicted figures of the design at one corner")
+    predict.add_argument("--corner", required=True)
+    predict.add_argument("--design", default="design/negpump.json")
+    predict.add_argument("--limits", default="signoff/negpump.limits.toml")
+    predict.add_argument("--devices", default="design/devices.csv")
+    predict.add_argument("--freq-mhz", type=float, default=None)
+    predict.add_argument("--load-ua", type=float, default=None)
+    predict.add_argument("--vdd", type=float, default=None)
+    predict.add_argument("--cout-pf", type=float, default=None)
+    predict.set_defaults(run=_predict)
+
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except (DesignError, ExtractedError) as error:
+    except (DesignError, ExtractedError, SizingError, DeviceError, ModelError) as error:
         print(f"kulpumpsizer: error: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

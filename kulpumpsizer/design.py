@@ -106,6 +106,18 @@ def validate(data):
         "dummy_um": _number("flying.dummy_um", _table("flying", flying, "dummy_um"), MIM_MIN_SIDE),
     }
 
+    output = _table("design", data, "output")
+    design["output"] = {
+        "unit_um": _number("output.unit_um", _table("output", output, "unit_um"), MIM_MIN_SIDE, MIM_MAX_SIDE),
+        "units": _count("output.units", _table("output", output, "units")),
+        "rows": _count("output.rows", _table("output", output, "rows")),
+        "columns": _count("output.columns", _table("output", output, "columns")),
+        "gap_um": _number("output.gap_um", _table("output", output, "gap_um"), 0, low_open=True),
+    }
+    if design["output"]["rows"] * design["output"]["columns"] != design["output"]["units"]:
+        raise DesignError(f"output: {design['output']['rows']} x {design['output']['columns']} array can't hold "
+                          f"{design['output']['units']} units")
+
     for group, names in (("switches", SWITCHES), ("clamps", CLAMPS)):
         table = _table("design", data, group)
         design[group] = {

@@ -23,9 +23,10 @@ def run_cli(*args, env=None):
     )
 
 
-def test_starting_point_loads():
+def test_sized_design_loads():
     loaded = design.load(DESIGN)
-    assert loaded["flying"]["units"] == 14
+    assert loaded["flying"]["units"] == 12
+    assert loaded["output"]["units"] == loaded["output"]["rows"] * loaded["output"]["columns"]
     assert loaded["switches"]["MPA"]["device"] == "pfet_01v8"
 
 
@@ -35,9 +36,9 @@ def test_core_netlist_devices():
     names = [line.split()[0] for line in lines]
     assert names == ["XCA", "XCB", "XMPA", "XMPB", "XMNA", "XMNB",
                      "XCPA", "XCPB", "XCNA", "XCNB", "XMCPA", "XMCPB", "XMCNA", "XMCNB"]
-    assert "XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=14" in lines
+    assert "XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12" in lines
     assert ("XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3"
-            " ad=0.84 as=1.275 pd=6.28 ps=9.425 m=4") in lines
+            " ad=0.84 as=1.275 pd=6.28 ps=9.425 m=2") in lines
     assert ".subckt negpump_core VDD VSS VNEG TA TB SPA SPB SNA SNB" in text
 
 
@@ -45,7 +46,9 @@ def test_core_netlist_devices():
     lambda d: d.pop("flying"),
     lambda d: d["flying"].update(unit_um=40.005),
     lambda d: d["flying"].update(rows="4"),
-    lambda d: d["flying"].update(columns=6),
+    lambda d: d["flying"].update(columns=5),
+    lambda d: d.pop("output"),
+    lambda d: d["output"].update(columns=d["output"]["columns"] + 1),
     lambda d: d["switches"]["MNA"].update(w_um=0.8, fingers=2),
     lambda d: d["switches"]["MNA"].update(device="pfet_01v8"),
     lambda d: d["switches"]["MPA"].update(l_um=0.149),

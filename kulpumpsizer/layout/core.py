@@ -157,16 +157,6 @@ def negpump_core(layout, design):
     array_bottom = snap(device_top + 6.5)
     flying_array = Placed(cell, array, 0, array_bottom)
 
-    # coupling caps in one row under the wells
-    placed_caps = {}
-    cursor = snap(left_edge + 2.0)
-    for key in ("CPA", "CPB", "CNA", "CNB"):
-        frame = caps[key].cell.dbbox()
-        placed_caps[key] = Placed(cell, caps[key], cursor - frame.left, cap_bottom - frame.bottom)
-        cursor = snap(placed_caps[key].box().right + 3.0)
-    caps_right = cursor
-    well_p = wells_placed["p"].box()
-
     # gate nets
     main_p, clamp_p = devices["pmain"], devices["pclamp"]
     main_n, clamp_n = devices["nmain"], devices["nclamp"]
@@ -178,6 +168,27 @@ def negpump_core(layout, design):
     }
     coupling_of = {"GPA": "CPA", "GPB": "CPB", "GNA": "CNA", "GNB": "CNB"}
     verticals = [snap(port.box.center().x) for ports in gate_ports.values() for port in ports]
+    # the island's VNEG and VDD rings drop on met3 past the gate tracks
+    for net in ("VNEG", "VDD"):
+        ring = wells_placed["n"].port(net).box
+        verticals.append(snap(ring.right - ring.height() / 2))
+    # coupling caps in one row under the wells, each moved on until a column over it is clear of the gate drops
+    placed_caps = {}
+    cursor = snap(left_edge + 2.0)
+    for key in ("CPA", "CPB", "CNA", "CNB"):
+        frame = caps[key].cell.dbbox()
+        top = caps[key].ports["TOP"].box
+        for _ in range(40):
+            try:
+                _clear_x(top.moved(snap(cursor - frame.left), 0), verticals)
+                break
+            except router.RouteError:
+                cursor = snap(cursor + 0.5)
+        placed_caps[key] = Placed(cell, caps[key], cursor - frame.left, cap_bottom - frame.bottom)
+        cursor = snap(placed_caps[key].box().right + 3.0)
+    caps_right = cursor
+    well_p = wells_placed["p"].box()
+
     for net, ports in gate_ports.items():
         track_y = tracks[net]
         xs = [_drop(cell, port, track_y) for port in ports]
