@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/negpump_core.spice
 
-.PHONY: all netlists layouts cells test pytest signoff study wiring sized clean
+.PHONY: all netlists layouts cells test pytest signoff study wiring sized plots clean
 
 LIMITS := signoff/negpump.limits.toml
 DEVICES := build/design/devices.csv
@@ -43,6 +43,11 @@ $(SIZED): $(LIMITS) design/devices.csv $(SOURCES) $(SETUP)
 sized: $(DEVICES) $(SIZED)
 	cp $(DEVICES) design/devices.csv
 	cp $(SIZED) design/negpump.json
+
+# the manual's plot of efficiency against clock, committed
+plots: doc/model_efficiency.png
+doc/model_efficiency.png: design/negpump.json design/devices.csv $(SOURCES) $(SETUP)
+	$(PYTHON) -m kulpumpsizer plot --out $@
 
 # refresh the committed netlists from the design
 cells: $(NETLISTS)
@@ -130,10 +135,12 @@ STUDY_short_ff_cold_charged_lag60n := core_short start=1 mode=3 lag=60n
 DRIVERS_CORE ?= $(EXTRACTED)
 DRIVERS_tt := core_drivers
 DRIVERS_ff_hot := core_drivers lib=ff temp=125 vdd=1.95 period=222n iload=0
+# the sized core at ss_cold, 2 MHz, with its output capacitor of 28 units at the low MIM setting
+DRIVERS_ss_cold := core_drivers lib=ss temp=-40 vdd=1.62 period=500n iload=10u cout=45.03p settle=20 periods=12
 # each netlist writes its own folder, so runs before and after a layout change are kept side by side
 DRIVERS_TAG ?= $(if $(filter $(EXTRACTED),$(DRIVERS_CORE)),extracted,$(if $(filter cells/negpump_core.spice,$(DRIVERS_CORE)),schematic,$(basename $(notdir $(DRIVERS_CORE)))))
 
-STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted drivers_tt drivers_ff_hot
+STUDIES := $(sort $(patsubst STUDY_%,%,$(filter STUDY_%,$(.VARIABLES)))) startup_extracted drivers_tt drivers_ff_hot drivers_ss_cold
 
 setting_key = $(word 1,$(subst =, ,$(1)))
 setting_value = $(word 2,$(subst =, ,$(1)))
@@ -159,7 +166,7 @@ study: $(STUDIES:%=study-%)
 study-startup_extracted: $(EXTRACTED) benches/study/core_startup.sp
 	$(call study_run,startup_extracted,core_startup,drive=1.95,$(EXTRACTED))
 
-study-drivers_tt study-drivers_ff_hot: study-drivers_%: $(DRIVERS_CORE) benches/study/core_drivers.sp
+study-drivers_tt study-drivers_ff_hot study-drivers_ss_cold: study-drivers_%: $(DRIVERS_CORE) benches/study/core_drivers.sp
 	$(call study_run,drivers_$*_$(DRIVERS_TAG),core_drivers,$(wordlist 2,99,$(DRIVERS_$*)),$(DRIVERS_CORE))
 
 study-%: cells/negpump_core.spice benches/study/$$(word 1,$$(STUDY_$$*)).sp

@@ -57,9 +57,10 @@ with Variable Voltage Gain*.
        efficiency of equation (6) misses ngspice by 16 to 46%.
      - alpha and the routing parasitics are taken from ``signoff extract`` of the generated
        arrays, and the budgets are rewritten.
-     - bottom-plate capacitance from ``signoff extract`` of negpump_core, in :doc:`runs`; the
-       pytest holding alpha to it comes with the device table
-     - partly covered now
+     - bottom-plate capacitance from ``signoff extract`` of negpump_core, in :doc:`runs`;
+       tests/test_devices.py holds the table's alpha (0.0089) to a hand estimate from Magic's
+       metal3 and metal2 coefficients on the drawn array (0.0091) within 25%; the fit bench
+     - model covered now; the fit bench by a later part
    * - R5
      - The no-load figure includes the load current
      - serious
@@ -77,9 +78,11 @@ with Variable Voltage Gain*.
        lower. Prediction errors reach 14 to 51% against 15%.
      - Branch model with exponential settling and conductance f C (1-a)(1-b)/(1-ab). Peak
        and mean are reported apart and compared like with like.
-     - pytest against a fixed ideal-switch deck at three frequencies that fails with
-       R_charge doubled or peak and mean swapped, and the fit bench
-     - by a later part (fit bench)
+     - tests/test_branch.py against the ideal-switch runs of benches/study/branch_ideal.sp at
+       0.5, 3.5 and 20 MHz, failing with R_charge doubled or peak and mean swapped; the model
+       solves the periodic steady state, because the closed-form mean missed the runs by 9 to
+       12% of the drop (:doc:`model`); the fit bench
+     - model covered now; the fit bench by a later part
    * - R7
      - A corner-blind Verilog-A model cannot hold 30 mV at every corner
      - serious
@@ -122,8 +125,10 @@ with Variable Voltage Gain*.
      - A 26 um pfet gate with a 0.1 pF coupling capacitor gets a coupling ratio near 0.5.
      - The coupling capacitor of the pfet switches is at least four times the gate node's
        load, and the device table measures on-resistance at the real gate swing.
-     - device table test at ss_cold, and the gap and Vout rows at ss_cold
-     - by a later part (load bench)
+     - the device table gives pfet_01v8 at ss_cold 1.10 Mohm um at 1.0 V and 8.39 kohm um at
+       1.6 V; tests/test_sizing.py holds the pfet coupling ratio at 0.8 or more at every
+       corner; the gap and Vout rows at ss_cold
+     - sizing covered now; the rows by a later part (load bench)
    * - R12
      - Thin no-load margin at the fast corner
      - minor
@@ -188,8 +193,10 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        ``kulpumpsizer predict`` reports a load above 2 f CA times the offset as no start, the
        sizer keeps that limit above the largest load it sizes for, and the datasheet states it
        as the load at which the pump drops out.
-     - fit bench, a ``predict`` test with a load just past the limit, and the vout_20ua row
-     - by a later part (analysis model and sizing tool)
+     - tests/test_sizing.py: ``predict`` with a load 0.1% past the drop-out load reports no
+       start, and the sizer fails a candidate whose drop-out load is 1e-6 short of 1.25 times
+       the load; the fit bench and the vout_20ua row
+     - sizing covered now; the fit bench and the row by later parts
    * - S2
      - Idle N-gates float and forward-bias the clamp drains
      - serious
@@ -223,8 +230,10 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        runs at 5.4 MHz, above the 4.5 MHz ceiling.
      - The frequency is predicted and every row is checked at each of the 10 corner and
        supply points that a locked row uses, and the window is stated over those points.
-     - osc bench at both supplies, and a sizer test over the 10 points
-     - by later parts (sizing tool and oscillator)
+     - tests/test_sizing.py checks the ten points, the clock falling as 1/VDD, and that the
+       plan's 14 units and 40 pF fail only at the slow corners at 1.95 V (ripple 53.3 and
+       50.4 mV); the osc bench at both supplies
+     - sizing covered now; the osc bench by a later part (oscillator)
    * - M1
      - The soft-start time constant is too slow at the fastest clock
      - minor
@@ -245,8 +254,9 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
      - The efficiency model adds 4 C_TT VDD f for the plate couplings from extraction
        (2 C_TT VDD f if TB rises only after TA has fallen) and charges each shifter as
        C_c C_g / (C_c + C_g) VDD f. The no-load check compares every term, not only the sum.
-     - iq row of R5 at ff_hot, compared term by term
-     - by later parts (analysis model and load bench)
+     - tests/test_model.py holds the coupling term to 4 C VDD f and the shifter term to the
+       series capacitance; the iq row of R5 at ff_hot, compared term by term
+     - model covered now; the comparison by a later part (load bench)
 
 Second review
 -------------

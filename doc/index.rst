@@ -8,5 +8,6 @@ product is negpump, a -1X negative-rail pump for 1.8 V supplies.
    :maxdepth: 1
 
    negpump_core
+   model
    design_review
    runs

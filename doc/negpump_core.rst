@@ -44,7 +44,7 @@ the shifter inputs, VNEG and VDD on met3, VSS on met1.
 Devices
 -------
 
-Sizes are those of design/negpump.json.
+Sizes are those of design/negpump.json, which ``python3 -m kulpumpsizer size`` writes (:doc:`model`).
 
 .. list-table::
    :header-rows: 1
@@ -55,23 +55,23 @@ Sizes are those of design/negpump.json.
      - between
    * - CA, CB
      - cap_mim_m3_1
-     - 14 units of 30 by 30 um each
+     - 12 units of 30 by 30 um each
      - NA (top) and TA, NB and TB
    * - MPA, MPB
      - pfet_01v8, n-well at VSS
-     - 24 / 0.3 um, 4 fingers
+     - 12 / 0.3 um, 2 fingers
      - VSS and NA or NB, gate GPA or GPB
    * - MNA, MNB
      - nfet_01v8 in deep n-well
-     - 8 / 0.3 um, 4 fingers
+     - 4 / 0.3 um, 2 fingers
      - NA or NB and VNEG, gate GNA or GNB
    * - CPA, CPB
      - cap_mim_m3_1
-     - 14 by 14 um
+     - 7.5 by 7.5 um
      - GPA (top) and SPA, GPB and SPB
    * - CNA, CNB
      - cap_mim_m3_1
-     - 5 by 5 um
+     - 3.5 by 3.5 um
      - GNA (top) and SNA, GNB and SNB
    * - MCPA, MCPB
      - pfet_01v8, n-well at VSS
@@ -92,7 +92,7 @@ Layout
 ------
 
 The layout is drawn by ``python3 -m kulpumpsizer layout`` with klayout.db from the same design
-file that the netlist writer reads. The flying capacitors are one array of 4 rows of 7 units,
+file that the netlist writer reads. The flying capacitors are one array of 4 rows of 6 units,
 each row on one net, in the order A B B A from the bottom, so the array is common-centroid in
 both directions. A 2 um strip of dummy capm rings the array and is tied to VSS on both plates.
 The units of a row share one met3 bottom plate and keep 0.9 um between capm edges (capm.2a),
@@ -110,8 +110,10 @@ Under the array, the pfet switches and pfet clamps share one n-well tied to VSS 
 ring, and the nfet switches and nfet clamps sit in one deep n-well island: a p+ ring to VNEG
 on the isolated p-well, an n-well ring over the deep n-well edge with a closed n+ tap to VDD,
 and an outer p+ ring to VSS. The switch pairs are interdigitated with a shared source, fingers
-in the order A A B B B B A A. The island keeps 4.5 um from the pfet n-well (nwell.7). The four
-gate nets run on met2 tracks between the devices and the coupling capacitors.
+in the order A A B B for two fingers a device and A A B B B B A A for four. The island keeps
+4.5 um from the pfet n-well (nwell.7). The four gate nets run on met2 tracks between the devices
+and the coupling capacitors, and each coupling capacitor is moved along its row until a via
+column over it keeps clear of the gate drops and of the island's VNEG and VDD drops.
 
 The generator checks every net of the cell for opens and shorts on the drawn metal before it
 writes the GDS, and fails on a net it could not complete. Sign-off runs the kit's DRC, LVS and

@@ -2,8 +2,10 @@ Recorded runs
 =============
 
 Every figure on this page comes from the commands shown, run on 2026-12-23 on an 8-core machine
-of the project's kind, with design/negpump.json as committed. The times, capacitances and area
-were taken in the change that redrew the flying array in rows of one net. The study figures of
+of the project's kind. The times, capacitances, area and plate coupling study were taken in
+the change that redrew the flying array in rows of one net (commit dc995d4), with the 14-unit
+design of the plan, before the sizing tool wrote design/negpump.json. Section Sized core gives
+the same figures for the sized design. The study figures of
 the core were taken with the netlist that gives every MOS finger its source and drain areas, in
 the changes that added each deck. Runs marked two cores were started under ``taskset -c 0,1``.
 
@@ -93,6 +95,16 @@ arrangements). Units of a row sit 0.9 um apart on their shared plate. The dummy 
 column and must still keep 1.34 um from the dummy capm (capm.11). The strip of 43.55 um under
 the array holds the switches, clamps and coupling capacitors in a quarter of its length, and is
 where the plate drivers of negpump_phases are expected to go.
+
+Sized core
+----------
+
+The sized design (12 flying units a capacitor in 4 rows of 6, MPA 12 um, MNA 4 um, coupling
+capacitors of 7.5 and 3.5 um) gives negpump_core.area_um2 = 34598 in ``signoff run``, with DRC,
+LVS and extraction passing. ``make wiring`` and ``python3 -m kulpumpsizer plates
+build/extracted/negpump_core.spice`` give TA-TB 17.0 fF, TA-NB 0.0 fF and TB-NA 0.1 fF, and
+206.5 and 179.9 fF from TA and TB to ground. The device table's alpha from this extraction is
+0.0089, and sizing again from it gives the same design.
 
 Start-up study of the core
 --------------------------

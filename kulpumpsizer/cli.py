@@ -107,6 +107,12 @@ def _predict(args):
     return 0
 
 
+def _plot(args):
+    from kulpumpsizer import plots
+
+    print(f"wrote {plots.efficiency_plot(args.design, args.limits, args.devices, args.out)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulpumpsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -160,6 +166,13 @@ def main(argv=None):
     predict.add_argument("--vdd", type=float, default=None)
     predict.add_argument("--cout-pf", type=float, default=None)
     predict.set_defaults(run=_predict)
+
+    plot = commands.add_parser("plot", help="efficiency against clock of the design for the manual")
+    plot.add_argument("--design", default="design/negpump.json")
+    plot.add_argument("--limits", default="signoff/negpump.limits.toml")
+    plot.add_argument("--devices", default="design/devices.csv")
+    plot.add_argument("--out", default="doc/model_efficiency.png")
+    plot.set_defaults(run=_plot)
 
     args = parser.parse_args(argv)
     try:

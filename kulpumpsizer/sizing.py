@@ -217,7 +217,8 @@ class Evaluator:
             sides.append(side)
         return dataclasses.replace(candidate, coupling_p_um=sides[0], coupling_n_um=sides[1])
 
-    def figures(self, candidate, corner, vdd, load, freq=None, cout=None):
+    def figures(self, candidate, corner, vdd, load, freq=None, cout=None, soft_start=True):
+        """Predicted figures at one point; without soft_start the plates swing fully from the start."""
         table = self.devices
         freq = self.clock(candidate, corner, vdd) if freq is None else freq
         unit = table.unit_cap(corner, UNIT_UM, UNIT_UM)
@@ -256,10 +257,11 @@ class Evaluator:
         leakage = sum(width * table.leakage(corner, device, SWITCH_L_UM) for device, width in leak_width.items())
 
         pump = model.Pump(vdd=vdd, load=load, caps=(flying,), alpha=bottom / flying, beta=top / flying,
-                          coupling=coupling, shifters=shifters, driver_energy=drivers * vdd ** 2,
-                          constant=(LOGIC_BIAS_A + leakage + LOGIC_CAP_F * vdd * freq) * vdd)
+                          coupling=coupling, shifters=shifters, driver_energy=(drivers + LOGIC_CAP_F) * vdd ** 2,
+                          constant=(LOGIC_BIAS_A + leakage) * vdd)
         dropout = model.dropout_load(freq, flying, OFFSET_V)
         figures = {
+            "pump": pump,
             "freq_mhz": freq / 1e6,
             "dropout_ua": dropout * 1e6,
             "drive_p_v": drive_p,
@@ -267,7 +269,7 @@ class Evaluator:
             "idd_ua": pump.input_power(freq) / vdd * 1e6,
             "terms_ua": {name: value / vdd * 1e6 for name, value in pump.terms(freq).items()},
         }
-        if load > dropout:
+        if soft_start and load > dropout:
             figures.update(start=False, vout_max_v=None, vout_mean_v=None, ripple_mv=None, efficiency_pct=None)
             return figures
         figures["start"] = True

@@ -173,3 +173,36 @@ def test_failed_run_leaves_table(tmp_path, monkeypatch):
         characterise.write_table(LIMITS, DESIGN, CASES / "negpump_core_wiring.spice", out, jobs=2)
     assert out.read_text() == "earlier\n"
     assert not (tmp_path / "devices.csv.partial").exists()
+
+
+# alpha against a hand estimate
+
+MAGIC_COEFFICIENTS = {"met3": (12.37e-18, 40.99e-18), "met2": (17.5e-18, 37.76e-18)}
+
+
+def test_alpha_against_magic_coefficients():
+    import klayout.db as db
+
+    from kulpumpsizer import area, design
+    from kulpumpsizer.layout import mim, tech
+
+    # TA's met3 plates and met2 strips of the drawn array, times Magic's area and fringe coefficients
+    sized = design.load(ROOT / "design" / "negpump.json")["flying"]
+    layout = tech.new_layout()
+    block = mim.flying_array(layout, unit=sized["unit_um"], rows=sized["rows"], columns=sized["columns"],
+                             gap=sized["gap_um"], dummy=sized["dummy_um"])
+
+    def layer(name):
+        return db.Region(block.cell.begin_shapes_rec(tech.layer(layout, name))).merged()
+
+    port = db.Region(block.ports["TA"].box.to_itype(layout.dbu))
+    met2 = layer("met2").interacting(port)
+    met3 = layer("met3").interacting(layer("via2").interacting(met2))
+    estimate = 0.0
+    for name, region in (("met2", met2), ("met3", met3)):
+        per_area, per_edge = MAGIC_COEFFICIENTS[name]
+        estimate += region.area() * layout.dbu ** 2 * per_area + region.perimeter() * layout.dbu * per_edge
+    flying = sized["units"] * area.unit_capacitance(sized["unit_um"], sized["unit_um"], "nominal") * 1e-12
+
+    table = Devices.load(ROOT / "design" / "devices.csv")
+    assert estimate / flying == pytest.approx(table.alpha, rel=0.25)

@@ -5,6 +5,7 @@
 
 .param vdd = 1.8
 .param iload = 10u
+.param cout = 40p
 .param period = 286n
 .param settle = 10
 .param periods = 12
@@ -65,7 +66,7 @@ xshifter_na p4 sna shifters 0 shifter_driver
 xshifter_nb p3 snb shifters 0 shifter_driver
 
 xdut vdd 0 vneg ta tb spa spb sna snb negpump_core
-cout vneg 0 40p
+cout vneg 0 {cout}
 iload 0 vneg {iload}
 
 * near steady state at the end of p4, with every source and driver node at its t = 0 value
@@ -88,6 +89,8 @@ let total = plates_ua + shifters_ua + core_ua
 meas tran vneg_mean_v avg v(vneg) from=$&from to=$&to
 meas tran vneg_from_v find v(vneg) at=$&from
 meas tran vneg_to_v find v(vneg) at=$&to
+meas tran vneg_peak_v max v(vneg) from=$&from to=$&to
+meas tran vneg_ripple_v pp v(vneg) from=$&from to=$&to
 meas tran idd_plates_ua avg plates_ua from=$&from to=$&to
 meas tran idd_shifters_ua avg shifters_ua from=$&from to=$&to
 meas tran idd_core_ua avg core_ua from=$&from to=$&to

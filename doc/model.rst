@@ -1,0 +1,370 @@
+Analysis model and sizing
+=========================
+
+kulpumpsizer sizes the pump from the analysis of *A Charge Pump that Generates Negative High
+Voltage with Variable Voltage Gain*, section IV, equations (1) to (6), written for N
+cross-coupled stages, and from a table of device figures simulated at every locked corner. The
+model is kulpumpsizer.model, the device table kulpumpsizer.devices and design/devices.csv, and
+the sizer kulpumpsizer.sizing. ``python3 -m kulpumpsizer size`` writes design/negpump.json,
+which the netlist writer and the layout generators read.
+
+Output of N stages
+------------------
+
+With load current I0, stage k (k = 1 at the supply) carries w_k = 2^(N-k) I0, so the paper's
+weights 4, 2 and 1 are N = 3. Each flying capacitor C_k delivers for half a period, t = 1/(2f),
+and equation (1) becomes
+
+    Vout = -(2^N - 1) VDD + (I0 / (2 f)) sum_k (w_k / C_k).
+
+For a fixed total capacitance the drop is least when C_k is proportional to sqrt(w_k).
+``model.best_ratio`` finds the ratio with scipy.optimize (SLSQP, the sum of C_k held to one)
+and never takes it from the closed form. The table gives C_1 : ... : C_N, with the last stage
+at 1. The numerical ratio meets sqrt(w_k) within 1e-8 for every N (tests/test_model.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - weights
+     - ratio found
+   * - 1
+     - 1
+     - 1
+   * - 2
+     - 2, 1
+     - 1.4142 : 1
+   * - 3
+     - 4, 2, 1
+     - 2.0000 : 1.4142 : 1
+   * - 4
+     - 8, 4, 2, 1
+     - 2.8284 : 2.0000 : 1.4142 : 1
+   * - 5
+     - 16, 8, 4, 2, 1
+     - 4.0000 : 2.8284 : 2.0000 : 1.4142 : 1
+   * - 6
+     - 32, 16, 8, 4, 2, 1
+     - 5.6569 : 4.0000 : 2.8284 : 2.0000 : 1.4142 : 1
+
+Efficiency
+----------
+
+Equation (6) is kept in its structure. The output power is I0 times the ideal output less the
+drop of equation (1), and the input power is (2^N - 1) VDD I0 plus the energy of every switched
+parasitic once a period and a constant P_cont. ``model.Pump`` takes the parasitics as
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - energy a period
+   * - bottom plates (alpha)
+     - 2 alpha C_k VDD^2 for each stage
+   * - coupling between the plates of a stage, which switch in antiphase
+     - 4 C_TT VDD^2 (finding M2)
+   * - top plates (beta, switch junctions and wiring)
+     - 2 beta C_k VDD^2 for each stage, and the ideal output falls by 1 / (1 + beta)
+   * - gate shifters
+     - C_c C_g / (C_c + C_g) VDD^2 for each, because the coupling capacitor is in series with
+       the gate (finding M2)
+   * - drivers and the clocked logic
+     - their gate and junction capacitance, VDD^2
+
+E_C-C of the paper is the bottom-plate and coupling terms, and E_C-MOS the top-plate, shifter
+and driver terms. P_cont holds the oscillator's bias and the leakage. The efficiency rises with
+f while the drop falls and sinks again once the switched terms dominate, so
+``model.optimum_frequency`` finds an interior optimum with scipy.optimize.minimize_scalar on a
+log scale. It fails when the search ends at a bound, and a test holds the efficiency at half
+and twice the optimum below that at the optimum.
+
+Branch model
+------------
+
+The figures compared with ngspice come from a model of the -1X pump in which each flying
+capacitor charges through R_charge for half a period less the dead time and then delivers into
+Cout through R_transfer. ``model.branch_conductance`` gives the conductance of one capacitor,
+f C (1 - a)(1 - b) / (1 - a b) with a = exp(-T_on / (R_charge C)) and b = exp(-T_on /
+(R_transfer C)), and the closed-form peak -VDD + I0 / (2 G) for two capacitors (finding R6).
+That form takes the output as stiff. With Cout of the order of C, the charge sharing with Cout
+takes R_transfer C Cout / (C + Cout), and the plan's estimate of the mean, I0 / (4 f (C +
+Cout)) below the peak, holds only when that is short against the half period. ``model.branch``
+therefore solves the periodic steady state of the same linear pieces exactly (matrix
+exponentials over the off, conducting and off pieces of a half period, with the capacitors
+swapping roles), and reports the peak (highest VNEG), the mean and the ripple apart. The top
+plate's own capacitance shares the plate swing.
+
+benches/study/branch_ideal.sp is the -1X pump with ideal switches (2 kohm charging, 5 kohm
+delivering, 25 pF, 40 pF on VNEG, 10 uA, 2 ns of dead time), run by ``make branch-ideal`` at
+0.5, 3.5 and 20 MHz into tests/cases/branch_ideal.csv. tests/test_branch.py holds the model to
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - peak, run and model (V)
+     - mean, run and model (V)
+     - ripple, run and model (mV)
+     - closed-form peak (V)
+   * - 0.5 MHz
+     - -1.38027 and -1.38027
+     - -1.44554 and -1.44554
+     - 111.85 and 111.73
+     - -1.39986
+   * - 3.5 MHz
+     - -1.70850 and -1.70850
+     - -1.71191 and -1.71191
+     - 5.07 and 5.07
+     - -1.71183
+   * - 20 MHz
+     - -1.72302 and -1.72302
+     - -1.72337 and -1.72336
+     - 0.50 and 0.50
+     - -1.72338
+
+The test allows 1% of the drop for the peak and the mean and 5% for the closed-form peak. A
+doubled R_charge moves the peak by 12.6% of the drop at 3.5 MHz, and the peak taken for the
+mean misses by 12.9% at 0.5 MHz, so both are caught.
+
+Device table
+------------
+
+``python3 -m kulpumpsizer characterise`` simulates single devices of 10 um at the five locked
+corners, one folder and one ngspice thread a run and as many runs at once as there are cores,
+and writes design/devices.csv. Each run loads the kit's models the way sign-off does: the
+process section of sky130.lib.spice with the passive corner of the limits file swapped in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - how it is measured
+   * - ron_ohm_um
+     - on-resistance times width at L 0.3 um and Vds of 50 mV, at gate drives of 0.8 to
+       1.95 V, which the sizer interpolates at the swing that the shifters give
+   * - ron_sweep_ohm_um
+     - the slope of a drain sweep of a 2 um device about Vds = 0, a second figure for the check
+       of ron
+   * - cgate_f_per_um
+     - charge into the gate over a 0 to VDD step, at L 0.15 and 0.3 um
+   * - cjunction_f_per_um
+     - charge into the drain over a reverse swing of VDD, with the drain area and perimeter of
+       one finger of the layout
+   * - leakage_a_per_um
+     - drain current at Vgs = 0 and Vds = VDD, at L 0.15 and 0.3 um
+   * - mim_area_f_per_um2, mim_perimeter_f_per_um
+     - cap_mim_m3_1 of 30 by 30 and 10 by 10 um, solved for area and edge terms
+   * - alpha, cbottom_f, ctt_f, ctop_f
+     - the flying plates' wiring in tests/cases/negpump_core_wiring.spice, the committed
+       excerpt of the core's extraction
+
+At tt the table gives 1,338 ohm um for nfet_01v8 and 6,220 ohm um for pfet_01v8 at 1.8 V, and
+3,761 and 81,300 ohm um at 1.0 V. The pfet at ss_cold reaches 1.10 Mohm um at 1.0 V and 8.39
+kohm um at 1.6 V, which is why the pfet switches need a coupling ratio of 0.8 (finding R11). The
+MIM figures meet the kit's own formula within 0.03% at every passive corner. alpha is the mean
+bottom-plate capacitance of TA and TB over the nominal flying capacitance, 0.0089 for the sized
+array, and a hand estimate from Magic's metal3 and metal2 area and fringe coefficients on the
+drawn array gives 0.0091 (tests/test_devices.py, finding R4).
+
+Sizing
+------
+
+``python3 -m kulpumpsizer size`` reads the corners and the rows vout, ripple, efficiency, iq,
+area and vout_20ua from signoff/negpump.limits.toml and the device table, and searches a grid
+of flying units (8 to 32, four rows in the order A B B A), output units (6 to 48), pfet and
+nfet switch widths and the nominal clock. The coupling capacitors are chosen for each candidate
+so that the pfet ratio is at least 0.8 and the nfet ratio at least 0.6 at every corner, and the
+clamps stay at 1 um. The candidate of least macro area that meets every binding row with its
+margin wins, and ties go to the higher efficiency at tt. The search is deterministic and the
+design file is written atomically, with an "about" line that names its generator.
+
+Every row is checked at each corner and each supply that a locked row uses, ten points in all
+(finding S4). Until the oscillator is built, the clock of a corner at its own supply is the
+nominal times a spread (2.0/3.5 at ss, 4.5/3.5 at ff), and it falls in proportion to 1/VDD at
+the other supply, as a supply-independent starving current gives. The plan's clock window
+holds every corner between 2.0 and 4.5 MHz at its own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - checked with
+     - margin
+   * - vout
+     - peak of the branch model at 1.62 V, the corner's MIM setting and clock
+     - 30 mV
+   * - ripple
+     - ripple of the branch model at 1.62 and 1.95 V
+     - 10%
+   * - efficiency
+     - mean VNEG times I0 over the input power, tt and 1.8 V
+     - 3 points
+   * - iq
+     - input current at no load, every term of the efficiency model
+     - 15%
+   * - area
+     - the flying array and its device strip, the output array and 5,000 um2 of routing
+     - 5%
+   * - soft start (finding S1)
+     - drop-out load 2 f CA 0.20 V, the least offset, above the sized load
+     - 1.25 times the load
+
+The switch resistances come from the table at the gate drive that the coupling ratio gives, in
+series with the last stage of the first-cut plate driver (10 um nfet, 20 um pfet). The dead
+time is 20 ns a half period, and the oscillator and phase generator are budgeted as 0.5 uA of
+bias and 0.16 pF switched each period.
+
+The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - chosen
+   * - CA, CB
+     - 12 units of 30 by 30 um each, 21.8 pF at tt, 4 rows of 6
+   * - output capacitor
+     - 28 units of 30 by 30 um on one plate, 4 rows of 7
+   * - MPA, MPB
+     - 12 / 0.3 um, 2 fingers
+   * - MNA, MNB
+     - 4 / 0.3 um, 2 fingers
+   * - CPA, CPB
+     - 7.5 by 7.5 um
+   * - CNA, CNB
+     - 3.5 by 3.5 um
+   * - clock
+     - 3.5 MHz at tt
+   * - macro area
+     - 72,392 um2 by the area model
+
+.. list-table:: Predicted figures at 10 uA
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - clock (MHz)
+     - vout_max (V)
+     - vout_mean (V)
+     - ripple (mV)
+     - iq (uA)
+     - drop-out load (uA)
+   * - tt
+     - 1.62
+     - 3.89
+     - -1.550
+     - -1.558
+     - 13.0
+     - 6.6
+     - 33.9
+   * - tt
+     - 1.95
+     - 3.23
+     - -1.869
+     - -1.880
+     - 17.6
+     - 6.6
+     - 28.2
+   * - ss_cold
+     - 1.62
+     - 2.00
+     - -1.480
+     - -1.499
+     - 33.4
+     - 3.6
+     - 15.4
+   * - ss_cold
+     - 1.95
+     - 1.66
+     - -1.783
+     - -1.807
+     - 42.7
+     - 3.6
+     - 12.8
+   * - ss_hot
+     - 1.62
+     - 2.00
+     - -1.478
+     - -1.496
+     - 30.3
+     - 3.7
+     - 15.4
+   * - ss_hot
+     - 1.95
+     - 1.66
+     - -1.782
+     - -1.805
+     - 39.9
+     - 3.7
+     - 12.8
+   * - ff_cold
+     - 1.62
+     - 5.42
+     - -1.570
+     - -1.575
+     - 8.4
+     - 9.0
+     - 53.1
+   * - ff_cold
+     - 1.95
+     - 4.50
+     - -1.896
+     - -1.903
+     - 11.3
+     - 9.0
+     - 44.1
+   * - ff_hot
+     - 1.62
+     - 5.42
+     - -1.569
+     - -1.574
+     - 6.8
+     - 9.2
+     - 53.1
+   * - ff_hot
+     - 1.95
+     - 4.50
+     - -1.895
+     - -1.901
+     - 9.6
+     - 9.2
+     - 44.1
+
+The predicted efficiency at tt and 1.8 V is 58.0%. The drop-out load is the largest load that
+starts while soft start holds the plates at the least offset, and the datasheet states it as
+the load at which the pump drops out. The stretch row at 20 uA is met at tt and at both fast
+corners (-1.48 V at worst) and not at the slow ones, where the drop-out load is 15.4 uA at
+1.62 V. Meeting it there needs about a third more flying capacitance, which the area row does
+not leave room for with the margin. The plan's 14 units and 40 pF fail the ripple row at the
+slow corners at 1.95 V (53.3 and 50.4 mV at 1.66 MHz), which is finding S4.
+
+``--load-ua`` sizes for another load and ``--vdd-min`` with ``--vdd-max`` for another supply
+range in one command. ``--pareto`` prints the front of area against efficiency at tt among the
+candidates that meet every other row. For this specification the front is one point, the
+chosen design, because every larger candidate switches more bottom-plate and gate charge than
+it saves in drop at 3.5 MHz.
+
+.. figure:: model_efficiency.png
+
+   Efficiency against clock of the sized design at tt, 1.8 V and 10 uA with the plates at full
+   swing, written by ``make plots`` (``python3 -m kulpumpsizer plot``). The optimum of equation
+   (6) is at 1.01 MHz. The chosen clock is set by the drop, ripple and drop-out rows at the slow
+   corners, not by efficiency.
+
+Prediction
+----------
+
+``python3 -m kulpumpsizer predict --corner NAME`` prints vout_max_v, vout_mean_v, ripple_mv,
+idd_ua and efficiency_pct for the design file, with ``--freq-mhz``, ``--load-ua``, ``--vdd`` and
+``--cout-pf`` to override the point. A load above the drop-out load is reported as no start,
+with exit status 1, and never as a drop.
+
+Errors
+------
+
+A limits file that is not TOML, a row the sizer needs that is missing, a kit other than sky130
+in the limits file or a kit not under $PDK_ROOT (tests use the name nokit), a missing device
+table, a table without one of the corners, and a specification that no candidate meets each
+stop the sizer with a message that names the file and the item and exit status 2, and leave
+the old design file as it was (tests/test_sizing.py).

@@ -1,0 +1,231 @@
+import dataclasses
+import json
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from kulpumpsizer import design, sizing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "negpump.limits.toml"
+DEVICES = ROOT / "design" / "devices.csv"
+DESIGN = ROOT / "design" / "negpump.json"
+LOAD = 10e-6
+
+
+@pytest.fixture(scope="module")
+def evaluator():
+    return sizing.load_inputs(LIMITS, DEVICES, "sky130A")[1]
+
+
+@pytest.fixture(scope="module")
+def chosen(evaluator):
+    return sizing.candidate_of(design.load(DESIGN))
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "kulpumpsizer", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+# the ten points of finding S4
+
+def test_ten_points(evaluator):
+    found = sizing.points(evaluator.limits)
+    assert len(found) == 10
+    assert {vdd for _, vdd in found} == {1.62, 1.95}
+    assert {corner for corner, _ in found} == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+
+
+def test_clock_falls_as_the_supply_rises(evaluator, chosen):
+    assert evaluator.clock(chosen, "ss_cold", 1.62) == pytest.approx(2.0e6)
+    assert evaluator.clock(chosen, "ss_cold", 1.95) == pytest.approx(2.0e6 * 1.62 / 1.95)
+    assert evaluator.clock(chosen, "ff_hot", 1.62) == pytest.approx(4.5e6 * 1.95 / 1.62)
+
+
+def test_plan_design_fails_only_at_the_other_supply(evaluator):
+    # the plan's 14 units and 40 pF meet every row at each corner's own supply, but at 1.95 V
+    # the slow corners run at 1.66 MHz, where the ripple passes 50 mV
+    plan = evaluator.coupling_sides(sizing.Candidate(14, 20, 24.0, 8.0, 3.5))
+    failures = sizing.check(evaluator, plan, LOAD, margins=False)
+    assert failures and all(" at 1.95 V: ripple" in line for line in failures)
+    assert {line.split()[0] for line in failures} == {"ss_cold", "ss_hot"}
+
+
+# the chosen design
+
+def test_committed_design_meets_every_row(evaluator, chosen):
+    assert sizing.check(evaluator, chosen, LOAD) == []
+
+
+def test_size_gives_the_committed_design(evaluator):
+    found = sizing.size(evaluator, LOAD)
+    data = sizing.design_data(found, LOAD, "sky130A")
+    assert data == json.loads(DESIGN.read_text())
+
+
+def test_smaller_designs_fail(evaluator, chosen):
+    for smaller in (dataclasses.replace(chosen, flying_units=chosen.flying_units - 2),
+                    dataclasses.replace(chosen, output_units=chosen.output_units - 2)):
+        smaller = evaluator.coupling_sides(smaller)
+        assert sizing.check(evaluator, smaller, LOAD), smaller
+
+
+def test_pfet_coupling_ratio_at_every_corner(evaluator, chosen):
+    for corner, entry in evaluator.limits["corners"].items():
+        figures = evaluator.figures(chosen, corner, entry["vdd"], LOAD)
+        assert figures["drive_p_v"] >= 0.8 * entry["vdd"] - 1e-9
+        assert figures["drive_n_v"] >= 0.6 * entry["vdd"] - 1e-9
+
+
+# cases just past each limit
+
+def worst(evaluator, candidate):
+    """The worst predicted figure of each row over its points."""
+    figures = {"vout": -9.0, "ripple": 0.0, "iq": 0.0, "dropout": 1e9}
+    for corner, vdd in sizing.points(evaluator.limits):
+        loaded = evaluator.figures(candidate, corner, vdd, LOAD)
+        idle = evaluator.figures(candidate, corner, vdd, 0.0)
+        if vdd == 1.62:
+            figures["vout"] = max(figures["vout"], loaded["vout_max_v"])
+        figures["ripple"] = max(figures["ripple"], loaded["ripple_mv"])
+        figures["iq"] = max(figures["iq"], idle["idd_ua"])
+        figures["dropout"] = min(figures["dropout"], loaded["dropout_ua"])
+    figures["efficiency"] = sizing.tt_efficiency(evaluator, candidate, LOAD)
+    figures["area"] = sizing.macro_area(candidate)
+    return figures
+
+
+@pytest.mark.parametrize("row", ["vout", "ripple", "iq", "efficiency", "area"])
+def test_row_just_past_its_limit(evaluator, chosen, row):
+    figure = worst(evaluator, chosen)[row]
+    margin = sizing.MARGIN
+    # the limit that the figure meets exactly with its margin
+    exact = {
+        "vout": figure + margin["vout_v"],
+        "ripple": figure / (1 - margin["ripple"]),
+        "iq": figure / (1 - margin["iq"]),
+        "efficiency": figure - margin["efficiency_pct"],
+        "area": figure / (1 - margin["area"]),
+    }[row]
+    bound = "min" if row == "efficiency" else "max"
+    step = 1e-6 * max(1.0, abs(exact))
+    saved = evaluator.limits
+    try:
+        for shift, fails in ((step, False), (-step, True)):
+            limits = json.loads(json.dumps(saved))
+            limits["rows"][row][bound] = exact + (shift if bound == "max" else -shift)
+            evaluator.limits = limits
+            failures = sizing.check(evaluator, chosen, LOAD)
+            assert bool(failures) == fails, (row, shift, failures)
+    finally:
+        evaluator.limits = saved
+
+
+def test_dropout_just_past_its_margin(evaluator, chosen):
+    least = worst(evaluator, chosen)["dropout"] * 1e-6 / sizing.MARGIN["dropout"]
+    inside = sizing.check(evaluator, chosen, least * (1 - 1e-6))
+    past = sizing.check(evaluator, chosen, least * (1 + 1e-6))
+    assert not any("drop-out load" in line for line in inside)
+    assert any("drop-out load" in line for line in past)
+
+
+def test_failing_point_is_named_in_both_orders(evaluator, chosen):
+    # swap which slow corner runs slower, and the failure must follow it
+    saved = dict(evaluator.spread)
+    try:
+        for slow, other in (("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")):
+            evaluator.spread[slow] = 1.0 / 3.5
+            evaluator.spread[other] = 2.0 / 3.5
+            failures = [line for line in sizing.check(evaluator, chosen, LOAD) if "drop-out" in line]
+            assert failures and all(line.startswith(slow) for line in failures), failures
+    finally:
+        evaluator.spread.clear()
+        evaluator.spread.update(saved)
+
+
+def test_output_shape_is_the_squarest():
+    assert sizing.output_shape(28) in ((4, 7), (7, 4))
+    rows, columns = sizing.output_shape(28)
+    assert rows * columns == 28
+    assert sizing.output_shape(12) in ((3, 4), (4, 3))
+
+
+# predict
+
+def test_predict_prints_every_figure():
+    result = run_cli("predict", "--corner", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    for name in ("vout_max_v", "vout_mean_v", "ripple_mv", "idd_ua", "efficiency_pct"):
+        assert re.search(rf"^{name} = -?[0-9.]+$", result.stdout, re.M), name
+
+
+def test_predict_reports_no_start_just_past_the_dropout():
+    dropout = float(re.search(r"^dropout_ua = (\S+)$", run_cli("predict", "--corner", "ss_cold").stdout, re.M)[1])
+    below = run_cli("predict", "--corner", "ss_cold", "--load-ua", f"{dropout * 0.999:.6f}")
+    assert below.returncode == 0 and "vout_max_v" in below.stdout
+    past = run_cli("predict", "--corner", "ss_cold", "--load-ua", f"{dropout * 1.001:.6f}")
+    assert past.returncode == 1
+    assert "no start" in past.stdout and "vout_max_v" not in past.stdout
+
+
+def test_predict_overrides():
+    base = run_cli("predict", "--corner", "tt")
+    slower = run_cli("predict", "--corner", "tt", "--freq-mhz", "2", "--cout-pf", "20", "--vdd", "1.62")
+    assert "freq_mhz = 2" in slower.stdout and "vdd_v = 1.62" in slower.stdout
+    ripple = [float(re.search(r"^ripple_mv = (\S+)$", text, re.M)[1]) for text in (base.stdout, slower.stdout)]
+    assert ripple[1] > ripple[0]
+
+
+def test_predict_unknown_corner_fails():
+    result = run_cli("predict", "--corner", "nosuch")
+    assert result.returncode == 2 and "nosuch" in result.stderr
+
+
+# bad input leaves the design alone
+
+LIMITS_TEXT = LIMITS.read_text()
+
+
+def sized_with(tmp_path, limits_text=None, devices_text=None, kit="sky130A", devices_path=None):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT if limits_text is None else limits_text)
+    devices = devices_path or tmp_path / "devices.csv"
+    if devices_path is None:
+        devices.write_text(DEVICES.read_text() if devices_text is None else devices_text)
+    out = tmp_path / "negpump.json"
+    out.write_text("old design\n")
+    result = run_cli("size", "--limits", str(limits), "--devices", str(devices), "--kit", kit, "--out", str(out))
+    assert out.read_text() == "old design\n"
+    assert result.returncode == 2, result.stdout + result.stderr
+    return result.stderr
+
+
+def test_garbled_limits(tmp_path):
+    assert "limits.toml" in sized_with(tmp_path, limits_text=LIMITS_TEXT.replace("[[spec]]", "[[spec]", 1))
+
+
+def test_missing_row(tmp_path):
+    text = re.sub(r'\[\[spec\]\]\nname = "ripple".*?(?=\n\[\[spec\]\])', "", LIMITS_TEXT, flags=re.S)
+    assert "'ripple' is missing" in sized_with(tmp_path, limits_text=text)
+
+
+def test_unknown_kit(tmp_path):
+    assert "nokit" in sized_with(tmp_path, kit="nokit")
+    assert "nokit" in sized_with(tmp_path, limits_text=LIMITS_TEXT.replace('kit = "sky130"', 'kit = "nokit"'))
+
+
+def test_missing_devices(tmp_path):
+    assert "absent.csv" in sized_with(tmp_path, devices_path=tmp_path / "absent.csv")
+
+
+def test_devices_without_a_corner(tmp_path):
+    text = "\n".join(line for line in DEVICES.read_text().splitlines() if not line.startswith("ss_hot,")) + "\n"
+    assert "ss_hot" in sized_with(tmp_path, devices_text=text)
+
+
+def test_specification_no_design_meets(tmp_path):
+    text = LIMITS_TEXT.replace("max = -1.40", "max = -1.70", 1)
+    assert "no design meets" in sized_with(tmp_path, limits_text=text)

@@ -9,7 +9,17 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` installs the Python packages the tool imports (numpy, scipy, pandas, matplotlib, pytest, klayout) with pip, then writes every netlist under build/cells and every layout under build/gds from design/negpump.json. `make test` runs pytest and then `signoff run signoff/negpump.toml`. `make cells` refreshes the committed netlists in cells/ from the design, and `make wiring` the excerpt of the core's extracted wiring capacitance that tests/test_extracted.py holds to the plate-coupling bounds (`python3 -m kulpumpsizer plates` prints them). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
+`make` installs the Python packages the tool imports (numpy, scipy, pandas, matplotlib, pytest, klayout) with pip, then writes every netlist under build/cells and every layout under build/gds from design/negpump.json, and rebuilds the device table and the sized design under build/design, which sign-off compares with the committed ones. `make test` runs pytest and then `signoff run signoff/negpump.toml`. `make cells` refreshes the committed netlists in cells/ from the design, and `make wiring` the excerpt of the core's extracted wiring capacitance that tests/test_extracted.py holds to the plate-coupling bounds (`python3 -m kulpumpsizer plates` prints them). The tool's commands:
+
+| command | what it does |
+|---|---|
+| `python3 -m kulpumpsizer characterise` | simulates single devices at the five locked corners into design/devices.csv |
+| `python3 -m kulpumpsizer size` | chooses the macro's sizes from the limits and the device table and writes design/negpump.json; `--load-ua`, `--vdd-min`, `--vdd-max` and `--pareto` |
+| `python3 -m kulpumpsizer predict --corner NAME` | predicted output, ripple, supply current and efficiency of the design at one corner |
+| `python3 -m kulpumpsizer netlist`, `layout` | the cell netlists and layouts from the design |
+| `python3 -m kulpumpsizer plates NETLIST` | the flying plates' couplings of an extracted core against their bounds |
+
+`make sized` refreshes the committed device table and design, and `make plots` the manual's plot. `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
 ## Tools needed
 
@@ -27,8 +37,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 | path | content |
 |---|---|
-| kulpumpsizer/ | the Python package: design file, netlist writer, area model, layout generators and router |
-| design/negpump.json | the macro's sizes, a source file until the sizing tool writes it |
+| kulpumpsizer/ | the Python package: analysis model, device table, sizing, design file, netlist writer, area model, layout generators and router |
+| design/ | devices.csv, the device table, and negpump.json, the macro's sizes, both written by the tool and committed |
 | cells/ | cell netlists, written by `make cells` and compared with fresh ones by signoff |
 | signoff/ | negpump.toml, the locked negpump.limits.toml, and pending |
 | doc/ | reference manual pages, the design review and recorded runs |
