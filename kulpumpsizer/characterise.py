@@ -425,6 +425,7 @@ def write_table(limits, design_path, wiring, out, jobs=None):
         raise CharacteriseError(f"{failures[0]}{more}; {out} is left as it was")
 
     out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
     partial.write_text(table_text(rows, [corner.name for corner in found], (limits, design_path, wiring)))
     try:
