@@ -135,8 +135,9 @@ STUDY_short_ff_cold_charged_lag60n := core_short start=1 mode=3 lag=60n
 DRIVERS_CORE ?= $(EXTRACTED)
 DRIVERS_tt := core_drivers
 DRIVERS_ff_hot := core_drivers lib=ff temp=125 vdd=1.95 period=222n iload=0
-# the sized core at ss_cold, 2 MHz, with its output capacitor of 28 units at the low MIM setting
-DRIVERS_ss_cold := core_drivers lib=ss temp=-40 vdd=1.62 period=500n iload=10u cout=45.03p settle=20 periods=12
+# the sized core at ss_cold and 2 MHz, with its output capacitor of 28 units at the low MIM setting
+# settle is 24 because at 20 the window's end rounds past the last time point and vneg_to_v is lost
+DRIVERS_ss_cold := core_drivers lib=ss temp=-40 vdd=1.62 period=500n iload=10u cout=45.03p settle=24 periods=12
 # each netlist writes its own folder, so runs before and after a layout change are kept side by side
 DRIVERS_TAG ?= $(if $(filter $(EXTRACTED),$(DRIVERS_CORE)),extracted,$(if $(filter cells/negpump_core.spice,$(DRIVERS_CORE)),schematic,$(basename $(notdir $(DRIVERS_CORE)))))
 
