@@ -360,6 +360,46 @@ idd_ua and efficiency_pct for the design file, with ``--freq-mhz``, ``--load-ua`
 ``--cout-pf`` to override the point. A load above the drop-out load is reported as no start,
 with exit status 1, and never as a drop.
 
+The prediction was compared once with a second simulation. ``make study-drivers_ss_cold`` runs
+benches/study/core_drivers.sp on the extracted sized core at ss, -40 C, 1.62 V and 2 MHz, with
+first-cut kit-device drivers, ideal phases, 10 uA and 45.03 pF on VNEG (28 units at ss_cold),
+and tests/test_predict_study.py holds ``predict --corner ss_cold --cout-pf 45.03`` to the
+committed figures of that run within 15% of the simulated drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run, nominal MIM
+     - run, low MIM
+     - predicted
+   * - mean VNEG
+     - -1.5096 V
+     - -1.4926 V
+     - -1.4988 V
+   * - peak VNEG
+     - -1.4926 V
+     - -1.4758 V
+     - -1.4797 V
+   * - ripple
+     - 28.2 mV
+     - 27.8 mV
+     - 33.4 mV
+   * - efficiency
+     - 72.8%
+     - 72.1%
+     - 68.1%
+
+The study deck loads the kit's ss section, whose MIM is nominal, while the device table and the
+prediction use the low MIM of ss_cold, so the committed comparison (+9.8% of the drop on the
+mean, +10.2% on the peak) carries that difference. A copy of the run with the low MIM swapped in
+(in build/predict_check, not committed) gives -4.8% and -2.7%. The model's nfet gate drive is
+also high: the extracted GNA and GNB carry about 10 fF of wiring that the gate load leaves out,
+so the run's gate swing is 0.97 V against 1.09 V predicted and the transfer resistance is about
+twice the model's. The drop is dominated by I0 / (2 f C), so this moves it little, but it is why
+the ripple is predicted 18% high. The predicted supply current holds 1 uA for the oscillator
+and phase generator, which the run does not have.
+
 Errors
 ------
 
