@@ -1,12 +1,13 @@
 PYTHON ?= python3
 DESIGN := design/negpump.json
-CELLS := negpump_core
+CELLS := negpump_core negpump_osc
 SOURCES := $(wildcard kulpumpsizer/*.py kulpumpsizer/layout/*.py)
 
 SETUP := build/setup.stamp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/negpump_core.spice
+EXTRACTED_OSC := build/extracted/negpump_osc.spice
 
 .PHONY: all netlists layouts cells test pytest signoff study wiring sized plots clean
 
@@ -33,7 +34,7 @@ $(LAYOUTS) &: $(DESIGN) $(SOURCES) $(SETUP)
 
 # device table from single-device runs at every corner, and the sizes chosen from it; both are
 # committed in design/ and compared with these by signoff's rebuilt check
-$(DEVICES): $(LIMITS) $(DESIGN) tests/cases/negpump_core_wiring.spice kulpumpsizer/characterise.py kulpumpsizer/devices.py $(SETUP)
+$(DEVICES): $(LIMITS) $(DESIGN) tests/cases/negpump_core_wiring.spice tests/cases/negpump_osc_wiring.spice kulpumpsizer/characterise.py kulpumpsizer/devices.py kulpumpsizer/oscillator.py $(SETUP)
 	$(PYTHON) -m kulpumpsizer characterise --out $@
 
 $(SIZED): $(LIMITS) design/devices.csv $(SOURCES) $(SETUP)
@@ -55,14 +56,16 @@ cells: $(NETLISTS)
 
 test: pytest signoff
 
-pytest: all $(EXTRACTED)
+pytest: all $(EXTRACTED) $(EXTRACTED_OSC)
 	$(PYTHON) -m pytest -q tests
 
-# wiring capacitors of the extracted core, the excerpt that tests/test_extracted.py holds to its bounds
-WIRING := tests/cases/negpump_core_wiring.spice
-wiring: $(EXTRACTED)
-	{ echo "* wiring capacitors of negpump_core, written by make wiring from $(EXTRACTED)"; \
-		grep -E '^(\.subckt|C|\.ends)' $(EXTRACTED); } > $(WIRING)
+# wiring capacitors of the extracted cells, the excerpts that the tests and the device table read
+wiring: $(EXTRACTED) $(EXTRACTED_OSC)
+	for netlist in $^; do \
+		name=$$(basename $$netlist .spice); \
+		{ echo "* wiring capacitors of $$name, written by make wiring from $$netlist"; \
+			grep -E '^(\.subckt|C|\.ends)' $$netlist; } > tests/cases/$${name}_wiring.spice; \
+	done
 
 signoff: all
 	signoff run signoff/negpump.toml
@@ -193,6 +196,9 @@ $(BRANCH_RUNS): branch-ideal-%: benches/study/branch_ideal.sp
 
 $(EXTRACTED): $(LAYOUTS) cells/negpump_core.spice
 	signoff extract signoff/negpump.toml negpump_core
+
+$(EXTRACTED_OSC): $(LAYOUTS) cells/negpump_osc.spice
+	signoff extract signoff/negpump.toml negpump_osc
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@
 .subckt negpump_core VDD VSS VNEG TA TB SPA SPB SNA SNB
 
 * flying capacitors
-XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12
-XCB NB TB sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12
+XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
+XCB NB TB sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 
 * switches
 XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3 ad=0.84 as=1.275 pd=6.28 ps=9.425 m=2

@@ -12,7 +12,7 @@ import tomllib
 
 import numpy
 
-from kulpumpsizer import area, design, devices, extracted
+from kulpumpsizer import area, design, devices, extracted, netlist, oscillator
 
 RUNS = pathlib.Path("build/characterise")
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -304,7 +304,94 @@ def _mim(corner, models):
     return Run(name, _deck(title, models, corner, body, _charge_control(tags)), tuple(f"q_{tag}" for tag in tags), rows)
 
 
-MEASUREMENTS = (_ron, _sweep, _cgate, _cjunction, _leakage, _mim)
+def _osc_copies(corner, models, resistor_l_um):
+    """The oscillator at each of its table supplies, with a sense source on the bias resistor."""
+    lines = [f".subckt osc_sensed {' '.join(oscillator.PORTS)}"]
+    for device in oscillator.circuit(resistor_l_um):
+        if device.name == "MR1":
+            lines += [netlist.device_line(device, ("VRS", device.gate, device.source, "VDD")), "vsense VRS VR 0"]
+        else:
+            lines.append(netlist.device_line(device))
+    lines.append(".ends osc_sensed")
+    for index, vdd in enumerate(oscillator.SUPPLIES):
+        lines += [f"vs{index} s{index} 0 {vdd:g}", f"ve{index} e{index} 0 pwl(0 0 20n {vdd:g})",
+                  f"xosc{index} s{index} 0 e{index} 0 c{index} osc_sensed"]
+    return lines
+
+
+OSC_STOP = 8e-6
+OSC_WINDOW = (5e-6, 8e-6)
+
+
+def _osc(corner, models):
+    # the bias at every table supply, and at tt the ring's clock for the factor k
+    name = f"{corner.name}_osc"
+    body = _osc_copies(corner, models, oscillator.REFERENCE_L_UM)
+    names = [f"i_{index}" for index in range(len(oscillator.SUPPLIES))]
+    control = [f"tran 2n {OSC_STOP:g}"]
+    control += [f"meas tran i_{index} avg i(v.xosc{index}.vsense) from={OSC_WINDOW[0]:g} to={OSC_WINDOW[1]:g}"
+                for index in range(len(oscillator.SUPPLIES))]
+    typical = oscillator.SUPPLIES.index(1.8)
+    if corner.name == "tt":
+        control += [f"meas tran t_first when v(c{typical})=0.9 rise=4",
+                    f"meas tran t_last when v(c{typical})=0.9 rise=10"]
+        names += ["t_first", "t_last"]
+
+    def rows(values):
+        result = []
+        for index, vdd in enumerate(oscillator.SUPPLIES):
+            current = _positive(name, f"bias current at {vdd:g} V", abs(values[f"i_{index}"]))
+            result.append(_row(corner, "osc_bias_a", devices.OSC, current, oscillator.REFERENCE_L_UM, vdd))
+        if corner.name == "tt":
+            period = _positive(name, "ring period", (values["t_last"] - values["t_first"]) / 6)
+            result.append({**_row(corner, "osc_k", devices.OSC, 1 / period, oscillator.REFERENCE_L_UM, 1.8),
+                           "pending": "clock"})
+        return result
+
+    title = f"oscillator bias at {corner.name} and every table supply"
+    return Run(name, _deck(title, models, corner, body, control), tuple(names), rows)
+
+
+MEASUREMENTS = (_ron, _sweep, _cgate, _cjunction, _leakage, _mim, _osc)
+
+
+def osc_factor(rows):
+    """k = f 2 N t with t = C_node VDD / (2 I), from the typical run's clock and the table's capacitances."""
+    typical = [row for row in rows if row["corner"] == "tt"]
+
+    def one(quantity, device, l_um=None):
+        found = [row["value"] for row in typical if row["quantity"] == quantity and row["device"] == device
+                 and (l_um is None or row["l_um"] == l_um)]
+        if len(found) != 1:
+            raise CharacteriseError(f"the typical corner has {len(found)} {quantity} rows of {device}")
+        return found[0]
+
+    gate = one("cgate_f_per_um", "nfet_01v8", oscillator.SWITCH[1]) * oscillator.SWITCH[0]
+    drains = (one("cjunction_f_per_um", "nfet_01v8") * 2 * oscillator.SINK[0]
+              + one("cjunction_f_per_um", "pfet_01v8") * oscillator.SOURCE[0])
+    current = [row["value"] for row in typical if row["quantity"] == "osc_bias_a" and row["bias_v"] == 1.8][0]
+    clock = [row for row in typical if row.get("pending") == "clock"][0]
+    delay = (2 * gate + drains) * 1.8 / (2 * current)
+    clock.pop("pending")
+    clock["value"] = clock["value"] * 2 * oscillator.STAGES * delay
+    clock["l_um"] = None
+    clock["bias_v"] = None
+    return rows
+
+
+def osc_wiring_rows(wiring):
+    """Mean wiring capacitance of the ring nodes, every coupling taken to ground.
+
+    The coupling of a node to its own sink node is left out, because the sink node follows
+    the ring node through the starving device and carries little of its charge.
+    """
+    pairs = extracted.coupling(wiring)
+    totals = []
+    for stage in range(1, oscillator.STAGES + 1):
+        ground, others = extracted.net_total(pairs, f"R{stage}")
+        totals.append(ground + sum(value for net, value in others.items() if net != f"N{stage}"))
+    return [{"corner": devices.EXTRACTED, "quantity": "osc_wiring_f", "device": devices.OSC, "l_um": None,
+             "bias_v": None, "value": sum(totals) / len(totals) * 1e-15, "unit": "F", "source": str(wiring)}]
 
 
 def values(run, log):
@@ -394,7 +481,7 @@ def table_text(rows, order, sources):
     return buffer.getvalue()
 
 
-def write_table(limits, design_path, wiring, out, jobs=None):
+def write_table(limits, design_path, wiring, out, jobs=None, osc_wiring=None):
     jobs = os.cpu_count() if jobs is None else jobs
     if jobs < 1:
         raise CharacteriseError(f"--jobs must be 1 or more, not {jobs}")
@@ -404,6 +491,8 @@ def write_table(limits, design_path, wiring, out, jobs=None):
     chosen = design.load(design_path)
     kit = design.kit_path(chosen["kit"])
     rows = extracted_rows(wiring, chosen["flying"])
+    if osc_wiring is not None:
+        rows += osc_wiring_rows(osc_wiring)
 
     runs = []
     for corner in found:
@@ -424,10 +513,12 @@ def write_table(limits, design_path, wiring, out, jobs=None):
         more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
         raise CharacteriseError(f"{failures[0]}{more}; {out} is left as it was")
 
+    rows = osc_factor(rows)
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
-    partial.write_text(table_text(rows, [corner.name for corner in found], (limits, design_path, wiring)))
+    sources = (limits, design_path, wiring) + ((osc_wiring,) if osc_wiring is not None else ())
+    partial.write_text(table_text(rows, [corner.name for corner in found], sources))
     try:
         devices.Devices.load(partial).require([corner.name for corner in found])
     except devices.DeviceError as error:

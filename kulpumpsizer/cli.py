@@ -4,7 +4,9 @@ import sys
 from kulpumpsizer.design import DesignError
 from kulpumpsizer.devices import DeviceError
 from kulpumpsizer.extracted import ExtractedError
+from kulpumpsizer.measure import MeasureError
 from kulpumpsizer.model import ModelError
+from kulpumpsizer.oscillator import OscillatorError
 from kulpumpsizer.sizing import SizingError
 
 
@@ -51,7 +53,7 @@ def _plates(args):
 def _characterise(args):
     from kulpumpsizer import characterise
 
-    path = characterise.write_table(args.limits, args.design, args.wiring, args.out, args.jobs)
+    path = characterise.write_table(args.limits, args.design, args.wiring, args.out, args.jobs, args.osc_wiring)
     print(f"wrote {path}")
 
 
@@ -71,7 +73,7 @@ def _size(args):
                   f"{candidate.pfet_um:g} | {candidate.nfet_um:g} | {candidate.clock_mhz:g} |")
         return 0
     chosen = sizing.size(evaluator, load, vdd_range)
-    data = sizing.design_data(chosen, load, args.kit)
+    data = sizing.design_data(chosen, load, args.kit, evaluator.devices)
     for line in sizing.report(evaluator, chosen, load, vdd_range):
         print(line)
     print(f"wrote {sizing.write_design(data, args.out)}")
@@ -113,6 +115,12 @@ def _plot(args):
     print(f"wrote {plots.efficiency_plot(args.design, args.limits, args.devices, args.out)}")
 
 
+def _bench(args):
+    from kulpumpsizer import benches
+
+    benches.main(args.name)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulpumpsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,6 +149,7 @@ def main(argv=None):
     characterise.add_argument("--limits", default="signoff/negpump.limits.toml")
     characterise.add_argument("--design", default="design/negpump.json")
     characterise.add_argument("--wiring", default="tests/cases/negpump_core_wiring.spice")
+    characterise.add_argument("--osc-wiring", default="tests/cases/negpump_osc_wiring.spice")
     characterise.add_argument("--out", default="design/devices.csv")
     characterise.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the core count)")
     characterise.set_defaults(run=_characterise)
@@ -174,10 +183,14 @@ def main(argv=None):
     plot.add_argument("--out", default="doc/model_efficiency.png")
     plot.set_defaults(run=_plot)
 
+    bench = commands.add_parser("bench", help="a bench command that signoff runs at each corner")
+    bench.add_argument("name")
+    bench.set_defaults(run=_bench)
+
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except (DesignError, ExtractedError, SizingError, DeviceError, ModelError) as error:
+    except (DesignError, ExtractedError, SizingError, DeviceError, ModelError, OscillatorError, MeasureError) as error:
         print(f"kulpumpsizer: error: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

@@ -118,6 +118,15 @@ def validate(data):
         raise DesignError(f"output: {design['output']['rows']} x {design['output']['columns']} array can't hold "
                           f"{design['output']['units']} units")
 
+    oscillator = _table("design", data, "oscillator")
+    design["oscillator"] = {
+        "stages": _count("oscillator.stages", _table("oscillator", oscillator, "stages"), 3),
+        "resistor_l_um": _number("oscillator.resistor_l_um", _table("oscillator", oscillator, "resistor_l_um"),
+                                 MIN_L),
+    }
+    if design["oscillator"]["stages"] % 2 == 0:
+        raise DesignError(f"oscillator.stages: a ring needs an odd count, not {design['oscillator']['stages']}")
+
     for group, names in (("switches", SWITCHES), ("clamps", CLAMPS)):
         table = _table("design", data, group)
         design[group] = {

@@ -20,9 +20,13 @@ QUANTITIES = {
     "ctt_f": "F",
     "ctop_f": "F",
     "alpha": "1",
+    "osc_bias_a": "A",
+    "osc_k": "1",
+    "osc_wiring_f": "F",
 }
 EXTRACTED = "extracted"
-EXTRACTED_QUANTITIES = ("cbottom_f", "ctt_f", "ctop_f", "alpha")
+EXTRACTED_QUANTITIES = ("cbottom_f", "ctt_f", "ctop_f", "alpha", "osc_wiring_f")
+OSC = "negpump_osc"
 
 MOS = ("nfet_01v8", "pfet_01v8")
 MIM = "cap_mim_m3_1"
@@ -36,6 +40,7 @@ REQUIRED = (
     *(("leakage_a_per_um", device, length) for device in MOS for length in (0.15, 0.3)),
     ("mim_area_f_per_um2", MIM, None),
     ("mim_perimeter_f_per_um", MIM, None),
+    ("osc_bias_a", OSC, None),
 )
 
 # lengths and drives closer than this are the same
@@ -231,3 +236,18 @@ class Devices:
     @property
     def ctop_f(self):
         return self._mean("ctop_f", ("NA", "NB"))
+
+    def osc_bias(self, corner):
+        """Bias current of the oscillator by supply, at the table's reference resistor."""
+        rows = self._rows(corner, "osc_bias_a", OSC)
+        if rows["bias_v"].isna().any():
+            raise DeviceError(f"{self.path}: osc_bias_a at corner {corner} lacks its supply")
+        return dict(zip(rows["bias_v"].round(6), rows["value"]))
+
+    @property
+    def osc_k(self):
+        return self._single("tt", "osc_k", OSC)
+
+    @property
+    def osc_wiring_f(self):
+        return self._single(EXTRACTED, "osc_wiring_f", OSC)

@@ -77,11 +77,42 @@ def core(design, source="design/negpump.json"):
     return "\n".join(lines)
 
 
+def device_line(device, nodes=None):
+    """One rows.Device as a kit instance, with the junctions of its drawn fingers."""
+    model = design_file.KIT_DEVICES[f"{device.kind}_01v8"]
+    finger = device.w / device.fingers
+    junction = mos_layout.diffusion(finger, ["A"] * device.fingers)["A"]
+    body = "VSS" if device.kind == "nfet" else "VDD"
+    nodes = nodes or (device.drain, device.gate, device.source, body)
+    line = f"X{device.name} {' '.join(nodes)} {model} W={_value(finger)} L={_value(device.l)}"
+    line += "".join(f" {key}={_value(junction[key])}" for key in ("ad", "as", "pd", "ps"))
+    if device.fingers > 1:
+        line += f" m={device.fingers}"
+    return line
+
+
+def osc(design, source="design/negpump.json"):
+    from kulpumpsizer import oscillator
+
+    settings = design["oscillator"]
+    lines = [
+        f"* written by `{GENERATOR}` from {source}; do not edit",
+        f".subckt negpump_osc {' '.join(oscillator.PORTS)}",
+        "",
+    ]
+    lines += [device_line(device) for device in oscillator.circuit(settings["resistor_l_um"], settings["stages"])]
+    lines += ["", ".ends negpump_osc", ""]
+    return "\n".join(lines)
+
+
 def write_all(design_path, out_dir):
     """Write every cell netlist, or nothing when the design or kit can't be used."""
     design = design_file.load(design_path)
     design_file.kit_path(design["kit"])
-    texts = {"negpump_core.spice": core(design, source=_display(design_path))}
+    texts = {
+        "negpump_core.spice": core(design, source=_display(design_path)),
+        "negpump_osc.spice": osc(design, source=_display(design_path)),
+    }
 
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -5,7 +5,7 @@ import math
 import pathlib
 import tomllib
 
-from kulpumpsizer import area, design as design_file, model
+from kulpumpsizer import area, design as design_file, model, oscillator
 from kulpumpsizer.devices import DeviceError, Devices
 
 GENERATOR = "python3 -m kulpumpsizer size"
@@ -23,9 +23,9 @@ MARGIN = {
     "dropout": 1.25,
 }
 
-# clock of each corner against the nominal at the corner's own supply, until the oscillator
-# predicts it: the plan's 2 MHz at the slow corners and 4.5 MHz at the fast ones for 3.5 MHz
-SPREAD = {"tt": 1.0, "ss_cold": 2.0 / 3.5, "ss_hot": 2.0 / 3.5, "ff_cold": 4.5 / 3.5, "ff_hot": 4.5 / 3.5}
+# the plan's input spread, before the oscillator predicted its own: 2 MHz at the slow corners and
+# 4.5 MHz at the fast ones for 3.5 MHz, each at its own supply and falling as 1/VDD at the other
+PLAN_SPREAD = {"tt": 1.0, "ss_cold": 2.0 / 3.5, "ss_hot": 2.0 / 3.5, "ff_cold": 4.5 / 3.5, "ff_hot": 4.5 / 3.5}
 
 # first-cut drivers (benches/study/core_drivers.sp): plate chain 1/2, 2/4, 10/20 um and
 # shifter pair 0.42/0.84, 1/2 um, every stage at L 0.3 um
@@ -182,18 +182,37 @@ class Evaluator:
     """Predicted figures of a candidate at a corner and supply."""
 
     def __init__(self, devices, limits, spread=None):
+        """With spread (a factor for each corner) the clock follows the plan's input spread, else the oscillator."""
         self.devices = devices
         self.limits = limits
-        self.spread = dict(SPREAD if spread is None else spread)
-        missing = [name for name in limits["corners"] if name not in self.spread]
-        if missing:
-            raise SizingError(f"no clock spread for corner {missing[0]!r}")
         devices.require(list(limits["corners"]))
+        self.spread = None if spread is None else dict(spread)
+        if self.spread is not None:
+            missing = [name for name in limits["corners"] if name not in self.spread]
+            if missing:
+                raise SizingError(f"no clock spread for corner {missing[0]!r}")
+        self._ratios = {}
+
+    def ratio(self, corner, vdd):
+        """The oscillator's clock at a corner and supply against its clock at tt and 1.8 V."""
+        key = (corner, round(vdd, 6))
+        if key not in self._ratios:
+            wiring = self.devices.osc_wiring_f
+            length = oscillator.REFERENCE_L_UM
+            self._ratios[key] = (oscillator.frequency(self.devices, corner, vdd, length, wiring_f=wiring)
+                                 / oscillator.frequency(self.devices, "tt", 1.8, length, wiring_f=wiring))
+        return self._ratios[key]
 
     def clock(self, candidate, corner, vdd):
-        """Clock in Hz at a corner and supply; a supply-independent starving current makes f fall as VDD rises."""
-        own = self.limits["corners"][corner]["vdd"]
-        return candidate.clock_mhz * 1e6 * self.spread[corner] * own / vdd
+        """Clock in Hz at a corner and supply."""
+        if self.spread is not None:
+            own = self.limits["corners"][corner]["vdd"]
+            return candidate.clock_mhz * 1e6 * self.spread[corner] * own / vdd
+        return candidate.clock_mhz * 1e6 * self.ratio(corner, vdd)
+
+    def slowness(self, corner):
+        """Sort key of the corners, slowest first."""
+        return self.clock(Candidate(0, 0, 0.0, 0.0, 1.0), corner, self.limits["corners"][corner]["vdd"])
 
     def gate_loads(self, corner, candidate):
         table = self.devices
@@ -308,7 +327,7 @@ def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False,
                     return failures
         vout_supplies = _supplies(rows["vout"]) or []
         # slow corners first, where the output rows are most likely to fail
-        ordered = sorted(points(limits, vdd_range), key=lambda point: evaluator.spread[point[0]])
+        ordered = sorted(points(limits, vdd_range), key=lambda point: evaluator.slowness(point[0]))
         for corner, vdd in ordered:
             loaded = evaluator.figures(candidate, corner, vdd, load)
             where = f"{corner} at {vdd:g} V"
@@ -396,7 +415,7 @@ def pareto(evaluator, load, vdd_range=None):
 
 # output
 
-def design_data(candidate, load, kit):
+def design_data(candidate, load, kit, devices=None):
     rows, columns = flying_shape(candidate.flying_units)
     out_rows, out_columns = output_shape(candidate.output_units)
 
@@ -417,6 +436,9 @@ def design_data(candidate, load, kit):
         "supply_v": 1.8,
         "load_ua": round(load * 1e6, 6),
         "clock_mhz": candidate.clock_mhz,
+        "oscillator": {"stages": oscillator.STAGES,
+                       "resistor_l_um": oscillator.resistor_for(devices, candidate.clock_mhz * 1e6,
+                                                                wiring_f=devices.osc_wiring_f)},
         "flying": {"unit_um": UNIT_UM, "units": candidate.flying_units, "rows": rows, "columns": columns,
                    "gap_um": GAP_UM, "dummy_um": DUMMY_UM},
         "output": {"unit_um": UNIT_UM, "units": candidate.output_units, "rows": out_rows, "columns": out_columns,

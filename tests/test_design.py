@@ -25,7 +25,7 @@ def run_cli(*args, env=None):
 
 def test_sized_design_loads():
     loaded = design.load(DESIGN)
-    assert loaded["flying"]["units"] == 12
+    assert 2 * loaded["flying"]["units"] == loaded["flying"]["rows"] * loaded["flying"]["columns"]
     assert loaded["output"]["units"] == loaded["output"]["rows"] * loaded["output"]["columns"]
     assert loaded["switches"]["MPA"]["device"] == "pfet_01v8"
 
@@ -36,7 +36,9 @@ def test_core_netlist_devices():
     names = [line.split()[0] for line in lines]
     assert names == ["XCA", "XCB", "XMPA", "XMPB", "XMNA", "XMNB",
                      "XCPA", "XCPB", "XCNA", "XCNB", "XMCPA", "XMCPB", "XMCNA", "XMCNB"]
-    assert "XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12" in lines
+    units = design.load(DESIGN)["flying"]["units"]
+    assert f"XCA NA TA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m={units}" in lines
+    # two fingers of 6 um in A A B B: A has the left end column as its source
     assert ("XMPA NA GPA VSS VSS sky130_fd_pr__pfet_01v8 W=6 L=0.3"
             " ad=0.84 as=1.275 pd=6.28 ps=9.425 m=2") in lines
     assert ".subckt negpump_core VDD VSS VNEG TA TB SPA SPB SNA SNB" in text
@@ -46,7 +48,9 @@ def test_core_netlist_devices():
     lambda d: d.pop("flying"),
     lambda d: d["flying"].update(unit_um=40.005),
     lambda d: d["flying"].update(rows="4"),
-    lambda d: d["flying"].update(columns=5),
+    lambda d: d["flying"].update(columns=d["flying"]["columns"] + 1),
+    lambda d: d["oscillator"].update(stages=4),
+    lambda d: d.pop("oscillator"),
     lambda d: d.pop("output"),
     lambda d: d["output"].update(columns=d["output"]["columns"] + 1),
     lambda d: d["switches"]["MNA"].update(w_um=0.8, fingers=2),

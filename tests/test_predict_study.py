@@ -8,6 +8,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN = pathlib.Path(__file__).resolve().parent / "cases" / "predict_ss_cold_design.json"
 RUN = ROOT / "tests" / "cases" / "predict_ss_cold.csv"
 CONDITIONS = ("temp", "vdd", "iload", "cout", "period", "settle", "periods")
 FIGURES = ("vneg_mean_v", "vneg_peak_v", "vneg_ripple_v", "vneg_from_v", "vneg_to_v",
@@ -86,7 +87,9 @@ def run():
 
 @pytest.fixture(scope="module")
 def predicted(run):
-    return predict("--cout-pf", f"{run['cout'] * 1e12:g}")
+    # the run was made on the design of its time, at the slow corner's clock of the plan's spread
+    return predict("--cout-pf", f"{run['cout'] * 1e12:g}", "--design", str(DESIGN), "--freq-mhz",
+                   f"{1e-6 / run['period']:g}")
 
 
 # the recorded run

@@ -39,17 +39,26 @@ def test_ten_points(evaluator):
     assert {corner for corner, _ in found} == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
 
 
-def test_clock_falls_as_the_supply_rises(evaluator, chosen):
-    assert evaluator.clock(chosen, "ss_cold", 1.62) == pytest.approx(2.0e6)
-    assert evaluator.clock(chosen, "ss_cold", 1.95) == pytest.approx(2.0e6 * 1.62 / 1.95)
-    assert evaluator.clock(chosen, "ff_hot", 1.62) == pytest.approx(4.5e6 * 1.95 / 1.62)
+def test_plan_spread_falls_as_the_supply_rises(evaluator, chosen):
+    plan = sizing.Evaluator(evaluator.devices, evaluator.limits, spread=sizing.PLAN_SPREAD)
+    nominal = dataclasses.replace(chosen, clock_mhz=3.5)
+    assert plan.clock(nominal, "ss_cold", 1.62) == pytest.approx(2.0e6)
+    assert plan.clock(nominal, "ss_cold", 1.95) == pytest.approx(2.0e6 * 1.62 / 1.95)
+    assert plan.clock(nominal, "ff_hot", 1.62) == pytest.approx(4.5e6 * 1.95 / 1.62)
+
+
+def test_oscillator_clock_rises_with_the_supply(evaluator, chosen):
+    for corner in evaluator.limits["corners"]:
+        assert evaluator.clock(chosen, corner, 1.95) > evaluator.clock(chosen, corner, 1.62)
+    assert evaluator.clock(chosen, "tt", 1.8) == pytest.approx(chosen.clock_mhz * 1e6)
 
 
 def test_plan_design_fails_only_at_the_other_supply(evaluator):
-    # the plan's 14 units and 40 pF meet every row at each corner's own supply, but at 1.95 V
-    # the slow corners run at 1.66 MHz, where the ripple passes 50 mV
-    plan = evaluator.coupling_sides(sizing.Candidate(14, 20, 24.0, 8.0, 3.5))
-    failures = sizing.check(evaluator, plan, LOAD, margins=False)
+    # with the plan's input spread, 14 units and 40 pF meet every row at each corner's own
+    # supply, but at 1.95 V the slow corners run at 1.66 MHz, where the ripple passes 50 mV
+    plan = sizing.Evaluator(evaluator.devices, evaluator.limits, spread=sizing.PLAN_SPREAD)
+    candidate = plan.coupling_sides(sizing.Candidate(14, 20, 24.0, 8.0, 3.5))
+    failures = sizing.check(plan, candidate, LOAD, margins=False)
     assert failures and all(" at 1.95 V: ripple" in line for line in failures)
     assert {line.split()[0] for line in failures} == {"ss_cold", "ss_hot"}
 
@@ -62,7 +71,7 @@ def test_committed_design_meets_every_row(evaluator, chosen):
 
 def test_size_gives_the_committed_design(evaluator):
     found = sizing.size(evaluator, LOAD)
-    data = sizing.design_data(found, LOAD, "sky130A")
+    data = sizing.design_data(found, LOAD, "sky130A", evaluator.devices)
     assert data == json.loads(DESIGN.read_text())
 
 
@@ -134,16 +143,11 @@ def test_dropout_just_past_its_margin(evaluator, chosen):
 
 def test_failing_point_is_named_in_both_orders(evaluator, chosen):
     # swap which slow corner runs slower, and the failure must follow it
-    saved = dict(evaluator.spread)
-    try:
-        for slow, other in (("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")):
-            evaluator.spread[slow] = 1.0 / 3.5
-            evaluator.spread[other] = 2.0 / 3.5
-            failures = [line for line in sizing.check(evaluator, chosen, LOAD) if "drop-out" in line]
-            assert failures and all(line.startswith(slow) for line in failures), failures
-    finally:
-        evaluator.spread.clear()
-        evaluator.spread.update(saved)
+    for slow, other in (("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")):
+        spread = dict(sizing.PLAN_SPREAD, **{slow: 1.0 / 3.5, other: 1.0})
+        judge = sizing.Evaluator(evaluator.devices, evaluator.limits, spread=spread)
+        failures = [line for line in sizing.check(judge, chosen, LOAD) if "drop-out" in line]
+        assert failures and all(line.startswith(slow) for line in failures), failures
 
 
 def test_output_shape_is_the_squarest():

@@ -1,16 +1,24 @@
 import pathlib
 
-from kulpumpsizer import design as design_file
-from kulpumpsizer.layout import core, tech
+from kulpumpsizer import design as design_file, oscillator
+from kulpumpsizer.layout import core, rows, tech
 
 GENERATOR = "python3 -m kulpumpsizer layout"
 
 
+def osc(layout, design):
+    settings = design["oscillator"]
+    devices = oscillator.circuit(settings["resistor_l_um"], settings["stages"])
+    return rows.block(layout, "negpump_osc", devices, list(oscillator.PORTS))
+
+
 def draw(design):
     """Every cell of the macro drawn so far, each in a layout of its own."""
-    layout = tech.new_layout()
-    block = core.negpump_core(layout, design)
-    return {"negpump_core": (layout, block)}
+    drawn = {}
+    for name, generator in (("negpump_core", core.negpump_core), ("negpump_osc", osc)):
+        layout = tech.new_layout()
+        drawn[name] = (layout, generator(layout, design))
+    return drawn
 
 
 def write_all(design_path, out_dir):
