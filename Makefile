@@ -9,7 +9,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/negpump_core.spice
 EXTRACTED_OSC := build/extracted/negpump_osc.spice
 
-.PHONY: all netlists layouts cells test pytest signoff study wiring sized plots clean
+.PHONY: all netlists layouts cells test pytest signoff study wiring sized plots crossings clean
 
 LIMITS := signoff/negpump.limits.toml
 DEVICES := build/design/devices.csv
@@ -44,6 +44,11 @@ $(SIZED): $(LIMITS) design/devices.csv $(SOURCES) $(SETUP)
 sized: $(DEVICES) $(SIZED)
 	cp $(DEVICES) design/devices.csv
 	cp $(SIZED) design/negpump.json
+
+# the oscillator at the crossings of the ranges, outside CI, with a device table of those corners
+crossings: $(LAYOUTS) $(SETUP)
+	$(PYTHON) -m kulpumpsizer characterise --limits signoff/crossings.toml --out build/crossings/devices.csv
+	signoff sim signoff/crossings.toml osc
 
 # the manual's plot of efficiency against clock, committed
 plots: doc/model_efficiency.png

@@ -48,14 +48,17 @@ def osc():
     folder = pathlib.Path(_setting("DIR"))
     corner = _setting("CORNER")
     vdd = float(_setting("VDD"))
-    predicted = oscillator.predict_corner(corner, vdd)
-    stop = (oscillator.SETTLE_PERIODS + oscillator.MEASURED_PERIODS + 4) / predicted * 2
-    run_deck(folder, "osc", f"""* negpump_osc running from EN, with KEEP low
+    # a study outside the locked corners brings its own device table
+    devices = os.environ.get("KULPUMPSIZER_DEVICES", "design/devices.csv")
+    predicted = oscillator.predict_corner(corner, vdd, devices_path=devices)
+    running = (oscillator.SETTLE_PERIODS + oscillator.MEASURED_PERIODS + 4) / predicted * 2
+    stop = running + 3e-6
+    log = run_deck(folder, "osc", f"""* negpump_osc running from EN, with KEEP low, then stopped
 .include "{_setting('HEADER')}"
 .include "{_setting('NETLIST')}"
 
 vsupply vdd 0 {{vdd}}
-ven en 0 pwl(0 0 20n {{vdd}})
+ven en 0 pwl(0 0 20n {{vdd}} {running:.4g} {{vdd}} {running + 20e-9:.4g} 0)
 vkeep keep 0 0
 xosc vdd 0 en keep clk negpump_osc
 
@@ -63,15 +66,27 @@ xosc vdd 0 en keep clk negpump_osc
 set num_threads=1
 tran {1 / predicted / 100:.4g} {stop:.4g}
 wrdata clk.txt v(clk)
+meas tran idd_run avg i(vsupply) from={running / 2:.4g} to={running:.4g}
+meas tran idd_stop avg i(vsupply) from={running + 2e-6:.4g} to={stop:.4g}
 quit
 .endc
 .end
 """)
     time, value = measure.read_waveform(folder / "clk.txt")
-    freq = measure.frequency(time, value, vdd / 2, skip=oscillator.SETTLE_PERIODS, periods=oscillator.MEASURED_PERIODS)
+    running_part = time <= running
+    freq = measure.frequency(time[running_part], value[running_part], vdd / 2, skip=oscillator.SETTLE_PERIODS,
+                             periods=oscillator.MEASURED_PERIODS)
+    currents = {}
+    for name in ("idd_run", "idd_stop"):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise BenchError(f"the osc deck printed no {name}")
+        currents[name] = -float(found[1])
     print(f"freq_mhz = {freq / 1e6:.5g}")
     print(f"freq_predicted_mhz = {predicted / 1e6:.5g}")
     print(f"freq_error_pct = {measure.error_pct(freq, predicted):.4g}")
+    print(f"idd_run_ua = {currents['idd_run'] * 1e6:.4g}")
+    print(f"idd_stop_na = {currents['idd_stop'] * 1e9:.4g}")
 
 
 BENCHES = {"osc": osc}

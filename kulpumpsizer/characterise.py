@@ -334,8 +334,9 @@ def _osc(corner, models):
     typical = oscillator.SUPPLIES.index(1.8)
     if corner.name == "tt":
         control += [f"meas tran t_first when v(c{typical})=0.9 rise=4",
-                    f"meas tran t_last when v(c{typical})=0.9 rise=10"]
-        names += ["t_first", "t_last"]
+                    f"meas tran t_last when v(c{typical})=0.9 rise=10",
+                    f"meas tran i_supply avg i(vs{typical}) from={OSC_WINDOW[0]:g} to={OSC_WINDOW[1]:g}"]
+        names += ["t_first", "t_last", "i_supply"]
 
     def rows(values):
         result = []
@@ -346,6 +347,9 @@ def _osc(corner, models):
             period = _positive(name, "ring period", (values["t_last"] - values["t_first"]) / 6)
             result.append({**_row(corner, "osc_k", devices.OSC, 1 / period, oscillator.REFERENCE_L_UM, 1.8),
                            "pending": "clock"})
+            bias = abs(values[f"i_{typical}"])
+            supply = _positive(name, "supply current", abs(values["i_supply"]))
+            result.append(_row(corner, "osc_supply_ratio", devices.OSC, supply / bias))
         return result
 
     title = f"oscillator bias at {corner.name} and every table supply"

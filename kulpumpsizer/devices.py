@@ -22,6 +22,7 @@ QUANTITIES = {
     "alpha": "1",
     "osc_bias_a": "A",
     "osc_k": "1",
+    "osc_supply_ratio": "1",
     "osc_wiring_f": "F",
 }
 EXTRACTED = "extracted"
@@ -251,3 +252,8 @@ class Devices:
     @property
     def osc_wiring_f(self):
         return self._single(EXTRACTED, "osc_wiring_f", OSC)
+
+    @property
+    def osc_supply_ratio(self):
+        """The running oscillator's supply current over its bias current, at tt."""
+        return self._single("tt", "osc_supply_ratio", OSC)

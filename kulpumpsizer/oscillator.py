@@ -176,3 +176,8 @@ def check_window(clocks, window=(2.0e6, 4.5e6), ratio=2.0):
     if values and max(values) > ratio * min(values):
         failures.append(f"spread {max(values) / min(values):.2f} is over {ratio:g} to 1")
     return failures
+
+
+def supply_current(table, corner, vdd, resistor_l_um):
+    """Supply current of the running oscillator, its bias current times the ratio of the typical run."""
+    return table.osc_supply_ratio * bias_current(table, corner, vdd, resistor_l_um)

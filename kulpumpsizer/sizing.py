@@ -38,9 +38,8 @@ OFFSET_V = 0.20
 # switch-gate dead time in each half period, both edges together
 DEAD_S = 20e-9
 
-# oscillator and phase generator, a budget until they are built: the plan's 1.5 uA at tt and
-# 3.5 MHz, taken as a 0.5 uA bias and the rest switched with the clock
-LOGIC_BIAS_A = 0.5e-6
+# phase generator, a budget until it is built: the plan's 1 uA at tt and 3.5 MHz, switched with
+# the clock; the oscillator's own current comes from its equations
 LOGIC_CAP_F = 1.0e-6 / (1.8 * 3.5e6)
 
 # the plan's clock window, every corner at its own supply
@@ -203,6 +202,15 @@ class Evaluator:
                                  / oscillator.frequency(self.devices, "tt", 1.8, length, wiring_f=wiring))
         return self._ratios[key]
 
+    def oscillator_current(self, candidate, corner, vdd):
+        """The running oscillator's supply current at the length its bias takes for the candidate's clock."""
+        if self.spread is not None:
+            return 0.5e-6
+        typical = oscillator.frequency(self.devices, "tt", 1.8, oscillator.REFERENCE_L_UM,
+                                       wiring_f=self.devices.osc_wiring_f)
+        length = oscillator.REFERENCE_L_UM * typical / (candidate.clock_mhz * 1e6)
+        return oscillator.supply_current(self.devices, corner, vdd, length)
+
     def clock(self, candidate, corner, vdd):
         """Clock in Hz at a corner and supply."""
         if self.spread is not None:
@@ -277,7 +285,7 @@ class Evaluator:
 
         pump = model.Pump(vdd=vdd, load=load, caps=(flying,), alpha=bottom / flying, beta=top / flying,
                           coupling=coupling, shifters=shifters, driver_energy=(drivers + LOGIC_CAP_F) * vdd ** 2,
-                          constant=(LOGIC_BIAS_A + leakage) * vdd)
+                          constant=(self.oscillator_current(candidate, corner, vdd) + leakage) * vdd)
         dropout = model.dropout_load(freq, flying, OFFSET_V)
         figures = {
             "pump": pump,
