@@ -36,9 +36,12 @@ with Variable Voltage Gain*.
        where ripple fails.
      - The bias tracks the threshold voltage with a spread of at most 2 to 1, and the
        capacitors are sized at the predicted slowest frequency.
-     - osc bench at every corner, and the load bench at ss_cold and ss_hot with the
-       free-running oscillator
-     - by a later part (oscillator)
+     - the osc bench on the extracted negpump_osc at every corner and at 1.62 and 1.95 V
+       (rows osc_freq, osc_freq_supplies and osc_window of ``signoff run``): 2.35 MHz at
+       ss_cold to 4.32 MHz at ff_hot at their own supplies, a spread of 1.84
+       (:doc:`oscillator`); the load bench at ss_cold and ss_hot with the free-running
+       oscillator
+     - oscillator covered now; the load bench by a later part
    * - R3
      - CI runs past 60 minutes
      - serious
@@ -230,10 +233,11 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        runs at 5.4 MHz, above the 4.5 MHz ceiling.
      - The frequency is predicted and every row is checked at each of the 10 corner and
        supply points that a locked row uses, and the window is stated over those points.
-     - tests/test_sizing.py checks the ten points, the clock falling as 1/VDD, and that the
-       plan's 14 units and 40 pF fail only at the slow corners at 1.95 V (ripple 53.3 and
-       50.4 mV); the osc bench at both supplies
-     - sizing covered now; the osc bench by a later part (oscillator)
+     - tests/test_sizing.py checks the ten points, the plan's spread falling as 1/VDD, the
+       oscillator's clocks rising with VDD, and that the plan's 14 units and 40 pF fail only at
+       the slow corners at 1.95 V (ripple 53.3 and 50.4 mV); the osc bench at both supplies
+       (row osc_freq_supplies), where the slow corners run at 3.44 and 3.48 MHz at 1.95 V
+     - covered now
    * - M1
      - The soft-start time constant is too slow at the fastest clock
      - minor

@@ -8,6 +8,7 @@ product is negpump, a -1X negative-rail pump for 1.8 V supplies.
    :maxdepth: 1
 
    negpump_core
+   oscillator
    model
    design_review
    runs

@@ -163,9 +163,11 @@ At tt the table gives 1,338 ohm um for nfet_01v8 and 6,220 ohm um for pfet_01v8 
 3,761 and 81,300 ohm um at 1.0 V. The pfet at ss_cold reaches 1.10 Mohm um at 1.0 V and 8.39
 kohm um at 1.6 V, which is why the pfet switches need a coupling ratio of 0.8 (finding R11). The
 MIM figures meet the kit's own formula within 0.03% at every passive corner. alpha is the mean
-bottom-plate capacitance of TA and TB over the nominal flying capacitance, 0.0089 for the sized
-array, and a hand estimate from Magic's metal3 and metal2 area and fringe coefficients on the
-drawn array gives 0.0091 (tests/test_devices.py, finding R4).
+bottom-plate capacitance of TA and TB over the nominal flying capacitance, and
+tests/test_devices.py holds it within 25% of a hand estimate from Magic's metal3 and metal2 area
+and fringe coefficients on the drawn array (finding R4). The table also holds the oscillator's
+bias current, its factor k and its supply ratio, and the wiring of its ring nodes
+(:doc:`oscillator`).
 
 Sizing
 ------
@@ -180,10 +182,12 @@ margin wins, and ties go to the higher efficiency at tt. The search is determini
 design file is written atomically, with an "about" line that names its generator.
 
 Every row is checked at each corner and each supply that a locked row uses, ten points in all
-(finding S4). Until the oscillator is built, the clock of a corner at its own supply is the
-nominal times a spread (2.0/3.5 at ss, 4.5/3.5 at ff), and it falls in proportion to 1/VDD at
-the other supply, as a supply-independent starving current gives. The plan's clock window
-holds every corner between 2.0 and 4.5 MHz at its own supply.
+(finding S4). The clock at each point is the nominal times the ratio that the oscillator's
+equations give for that corner and supply against tt and 1.8 V (:doc:`oscillator`). Before the
+oscillator was built, the plan's input spread stood in (2.0/3.5 at ss, 4.5/3.5 at ff, each at
+its own supply and falling as 1/VDD at the other), and ``sizing.Evaluator`` still takes it as an
+input for the tests of finding S4. The plan's clock window holds every corner between 2.0 and
+4.5 MHz at its own supply.
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +216,8 @@ holds every corner between 2.0 and 4.5 MHz at its own supply.
 
 The switch resistances come from the table at the gate drive that the coupling ratio gives, in
 series with the last stage of the first-cut plate driver (10 um nfet, 20 um pfet). The dead
-time is 20 ns a half period, and the oscillator and phase generator are budgeted as 0.5 uA of
-bias and 0.16 pF switched each period.
+time is 20 ns a half period. The oscillator's supply current comes from its equations, and the
+phase generator, not built yet, is budgeted as 0.16 pF switched each period.
 
 The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv as committed:
 
@@ -223,9 +227,9 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
    * - value
      - chosen
    * - CA, CB
-     - 12 units of 30 by 30 um each, 21.8 pF at tt, 4 rows of 6
+     - 10 units of 30 by 30 um each, 18.2 pF at tt, 4 rows of 5
    * - output capacitor
-     - 28 units of 30 by 30 um on one plate, 4 rows of 7
+     - 18 units of 30 by 30 um on one plate, 3 rows of 6
    * - MPA, MPB
      - 12 / 0.3 um, 2 fingers
    * - MNA, MNB
@@ -235,9 +239,9 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
    * - CNA, CNB
      - 3.5 by 3.5 um
    * - clock
-     - 3.5 MHz at tt
+     - 3.5 MHz at tt, a 3-stage ring with a 5.5 um bias resistor
    * - macro area
-     - 72,392 um2 by the area model
+     - 56,599 um2 by the area model
 
 .. list-table:: Predicted figures at 10 uA
    :header-rows: 1
@@ -252,105 +256,108 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
      - drop-out load (uA)
    * - tt
      - 1.62
-     - 3.89
-     - -1.550
-     - -1.558
-     - 13.0
-     - 6.6
-     - 33.9
+     - 2.97
+     - -1.514
+     - -1.531
+     - 27.8
+     - 6.2
+     - 21.6
    * - tt
      - 1.95
-     - 3.23
-     - -1.869
+     - 3.90
+     - -1.866
      - -1.880
-     - 17.6
-     - 6.6
-     - 28.2
+     - 21.9
+     - 9.8
+     - 28.3
    * - ss_cold
      - 1.62
-     - 2.00
-     - -1.480
-     - -1.499
-     - 33.4
-     - 3.6
-     - 15.4
+     - 2.29
+     - -1.470
+     - -1.495
+     - 43.3
+     - 4.7
+     - 14.7
    * - ss_cold
      - 1.95
-     - 1.66
-     - -1.783
-     - -1.807
-     - 42.7
-     - 3.6
-     - 12.8
+     - 3.35
+     - -1.843
+     - -1.861
+     - 30.4
+     - 8.3
+     - 21.6
    * - ss_hot
      - 1.62
-     - 2.00
-     - -1.478
-     - -1.496
-     - 30.3
-     - 3.7
-     - 15.4
+     - 2.89
+     - -1.497
+     - -1.515
+     - 30.0
+     - 6.1
+     - 18.6
    * - ss_hot
      - 1.95
-     - 1.66
-     - -1.782
-     - -1.805
-     - 39.9
-     - 3.7
-     - 12.8
+     - 3.62
+     - -1.849
+     - -1.864
+     - 25.1
+     - 9.2
+     - 23.3
    * - ff_cold
      - 1.62
-     - 5.42
-     - -1.570
-     - -1.575
-     - 8.4
-     - 9.0
-     - 53.1
+     - 2.92
+     - -1.525
+     - -1.540
+     - 26.4
+     - 6.1
+     - 23.8
    * - ff_cold
      - 1.95
-     - 4.50
-     - -1.896
-     - -1.903
+     - 4.05
+     - -1.878
+     - -1.890
+     - 19.4
+     - 10.2
+     - 33.1
+   * - ff_hot
+     - 1.62
+     - 3.66
+     - -1.540
+     - -1.552
+     - 18.2
+     - 7.8
+     - 29.8
+   * - ff_hot
+     - 1.95
+     - 4.42
+     - -1.882
+     - -1.892
+     - 15.7
      - 11.3
-     - 9.0
-     - 44.1
-   * - ff_hot
-     - 1.62
-     - 5.42
-     - -1.569
-     - -1.574
-     - 6.8
-     - 9.2
-     - 53.1
-   * - ff_hot
-     - 1.95
-     - 4.50
-     - -1.895
-     - -1.901
-     - 9.6
-     - 9.2
-     - 44.1
+     - 36.1
 
-The predicted efficiency at tt and 1.8 V is 58.0%. The drop-out load is the largest load that
+The predicted efficiency at tt and 1.8 V is 52.7%. The drop-out load is the largest load that
 starts while soft start holds the plates at the least offset, and the datasheet states it as
-the load at which the pump drops out. The stretch row at 20 uA is met at tt and at both fast
-corners (-1.48 V at worst) and not at the slow ones, where the drop-out load is 15.4 uA at
-1.62 V. Meeting it there needs about a third more flying capacitance, which the area row does
-not leave room for with the margin. The plan's 14 units and 40 pF fail the ripple row at the
-slow corners at 1.95 V (53.3 and 50.4 mV at 1.66 MHz), which is finding S4.
+the load at which the pump drops out. The stretch row at 20 uA is met at tt and at the fast
+corners (-1.41 V at worst) and not at ss_cold and ss_hot at 1.62 V, where the drop-out loads
+are 14.7 and 18.6 uA. The plan's 14 units and 40 pF with the plan's input spread fail the
+ripple row at the slow corners at 1.95 V (53.3 and 50.4 mV at 1.66 MHz), which is finding S4.
+With the oscillator's clocks the slow corners run at 3.35 and 3.62 MHz at 1.95 V, and the sizer
+chose 10 units where it chose 12 with the input spread.
 
 ``--load-ua`` sizes for another load and ``--vdd-min`` with ``--vdd-max`` for another supply
 range in one command. ``--pareto`` prints the front of area against efficiency at tt among the
-candidates that meet every other row. For this specification the front is one point, the
-chosen design, because every larger candidate switches more bottom-plate and gate charge than
-it saves in drop at 3.5 MHz.
+candidates that meet every other row. For this specification it holds two points: the chosen
+design (56,599 um2, 52.7%) and one with two more output units at 3.25 MHz (58,509 um2, 54.3%),
+where the lower clock saves switching and bias current and the larger output capacitor keeps
+the ripple. Every other larger candidate switches more bottom-plate and gate charge than it
+saves in drop.
 
 .. figure:: model_efficiency.png
 
    Efficiency against clock of the sized design at tt, 1.8 V and 10 uA with the plates at full
    swing, written by ``make plots`` (``python3 -m kulpumpsizer plot``). The optimum of equation
-   (6) is at 1.01 MHz. The chosen clock is set by the drop, ripple and drop-out rows at the slow
-   corners, not by efficiency.
+   (6) is below the chosen clock, which is set by the drop, ripple and drop-out rows at the slow
+   corners and by the clock window, not by efficiency.
 
 Prediction
 ----------

@@ -99,12 +99,14 @@ where the plate drivers of negpump_phases are expected to go.
 Sized core
 ----------
 
-The sized design (12 flying units a capacitor in 4 rows of 6, MPA 12 um, MNA 4 um, coupling
-capacitors of 7.5 and 3.5 um) gives negpump_core.area_um2 = 34598 in ``signoff run``, with DRC,
-LVS and extraction passing. ``make wiring`` and ``python3 -m kulpumpsizer plates
-build/extracted/negpump_core.spice`` give TA-TB 17.0 fF, TA-NB 0.0 fF and TB-NA 0.1 fF, and
-206.5 and 179.9 fF from TA and TB to ground. The device table's alpha from this extraction is
-0.0089, and sizing again from it gives the same design.
+The design that ``python3 -m kulpumpsizer size`` writes from the oscillator's clocks (10 flying
+units a capacitor in 4 rows of 5, MPA 12 um, MNA 4 um, coupling capacitors of 7.5 and 3.5 um)
+gives negpump_core.area_um2 = 29381 in ``signoff run``, with DRC, LVS and extraction passing.
+``make wiring`` and ``python3 -m kulpumpsizer plates build/extracted/negpump_core.spice`` give
+TA-TB 14.2 fF, TA-NB 0.0 fF and TB-NA 0.1 fF, and 179.2 and 156.0 fF from TA and TB to ground.
+Sizing again from the device table of this extraction gives the same design. An earlier sizing,
+with the plan's input spread in place of the oscillator, chose 12 units (34,598 um2, TA-TB
+17.0 fF), and the study of the prediction at ss_cold was run on that core.
 
 Start-up study of the core
 --------------------------

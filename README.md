@@ -1,6 +1,6 @@
 # kulpumpsizer
 
-kulpumpsizer sizes, netlists and draws on-chip cross-coupled charge pumps on the SKY130 kit. Its first product is `negpump`, a -1X negative-rail pump for 1.8 V supplies built from nfet_01v8 in deep n-well, pfet_01v8 and cap_mim_m3_1. This release draws the pump core, `negpump_core`: the two flying capacitors as one common-centroid MIM array, the four switches, and the gate shifters with their clamp pairs.
+kulpumpsizer sizes, netlists and draws on-chip cross-coupled charge pumps on the SKY130 kit. Its first product is `negpump`, a -1X negative-rail pump for 1.8 V supplies built from nfet_01v8 in deep n-well, pfet_01v8 and cap_mim_m3_1. This release sizes the macro and draws two of its cells: the pump core, `negpump_core` (the two flying capacitors as one common-centroid MIM array, the four switches, and the gate shifters with their clamp pairs), and the ring oscillator, `negpump_osc`.
 
 ## Setup and test
 
@@ -18,8 +18,9 @@ On a fresh machine, from the repository's root:
 | `python3 -m kulpumpsizer predict --corner NAME` | predicted output, ripple, supply current and efficiency of the design at one corner |
 | `python3 -m kulpumpsizer netlist`, `layout` | the cell netlists and layouts from the design |
 | `python3 -m kulpumpsizer plates NETLIST` | the flying plates' couplings of an extracted core against their bounds |
+| `python3 -m kulpumpsizer bench osc` | the oscillator's bench, run by signoff at each corner |
 
-`make sized` refreshes the committed device table and design, and `make plots` the manual's plot. `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
+`make sized` refreshes the committed device table and design, `make plots` the manual's plot, and `make crossings` runs the oscillator's bench at the crossings of the ranges outside CI (`signoff/crossings.toml`). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
 ## Tools needed
 
@@ -40,6 +41,6 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | kulpumpsizer/ | the Python package: analysis model, device table, sizing, design file, netlist writer, area model, layout generators and router |
 | design/ | devices.csv, the device table, and negpump.json, the macro's sizes, both written by the tool and committed |
 | cells/ | cell netlists, written by `make cells` and compared with fresh ones by signoff |
-| signoff/ | negpump.toml, the locked negpump.limits.toml, and pending |
+| signoff/ | negpump.toml, the locked negpump.limits.toml, pending, and crossings.toml for the runs outside the locked corners |
 | doc/ | reference manual pages, the design review and recorded runs |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere, tests/faults the planted faults |
