@@ -626,15 +626,14 @@ run starts near steady state, and every figure is the mean over the 12 periods a
 ``make study-drivers_tt study-drivers_ff_hot`` runs the deck on
 build/extracted/negpump_core.spice (the after column) into build/study/drivers_tt_extracted and
 drivers_ff_hot_extracted. DRIVERS_CORE names another netlist, and its runs are written to
-folders named after it. The before column is the extraction of the mixed-row array of commit
+folders named after it (drivers_tt_negpump_core for this one). The before column is the extraction of the mixed-row array of commit
 138dfe1 with the same resistance extraction, and the schematic column is
 cells/negpump_core.spice, which has no wiring capacitance::
 
     git worktree add ../before 138dfe1
     sed -i 's/^ports = .*/&\nparasitics = "rc"/' ../before/signoff/negpump.toml
     make -C ../before layouts && (cd ../before && signoff extract signoff/negpump.toml negpump_core)
-    cp ../before/build/extracted/negpump_core.spice /tmp/negpump_core_before_rc.spice
-    make study-drivers_tt study-drivers_ff_hot DRIVERS_CORE=/tmp/negpump_core_before_rc.spice
+    make study-drivers_tt study-drivers_ff_hot DRIVERS_CORE=../before/build/extracted/negpump_core.spice
     make study-drivers_tt study-drivers_ff_hot DRIVERS_CORE=cells/negpump_core.spice
 
 A run takes about 19 s on one core with the capacitance-only netlist and about 60 s with the
