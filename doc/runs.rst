@@ -12,22 +12,26 @@ the changes that added each deck. Runs marked two cores were started under ``tas
 Sign-off and extraction times
 -----------------------------
 
-The whole ``signoff run`` holds only negpump_core so far, and no bench. DRC (the kit's KLayout
-deck and Magic's full rules) takes most of the time. Each figure is the range of the runs
-shown, timed with ``/usr/bin/time -f "%e s"`` while other simulations shared the machine.
+The whole ``signoff run`` holds negpump_core and negpump_osc, the osc bench at five corners and
+at ten corner and supply points, and the fault ring_via_open. The osc bench, fifteen runs of the
+extracted ring, takes most of the time. Each figure is the range of the runs shown, timed with
+``/usr/bin/time -f "%e s"`` while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - command
-     - 8 cores, three runs
-     - two cores, two runs
+     - 8 cores
+     - two cores
    * - ``signoff run signoff/negpump.toml``
-     - 6.1 to 8.8 s
-     - 6.3 to 6.7 s
-   * - ``signoff extract signoff/negpump.toml negpump_core``
-     - 2.6 to 3.3 s
-     - 2.3 to 2.5 s
+     - 54.2 s (one run)
+     - 189.5 s (one run)
+   * - the whole .ci/run on a clean clone
+     - 1 min 43 s (one run)
+     - not run
+   * - ``signoff extract signoff/negpump.toml negpump_core``, before the oscillator was added
+     - 2.6 to 3.3 s (three runs)
+     - 2.3 to 2.5 s (two runs)
 
 The extracted core holds 58 cap_mim_m3_1 devices (28 flying units, 4 coupling capacitors and
 26 shorted dummy pieces) and 24 MOS fingers. The core is extracted with resistance
