@@ -63,7 +63,7 @@ with Variable Voltage Gain*.
      - bottom-plate capacitance from ``signoff extract`` of negpump_core, in :doc:`runs`;
        tests/test_devices.py holds the table's alpha (0.0089) to a hand estimate from Magic's
        metal3 and metal2 coefficients on the drawn array (0.0091) within 25%; the fit bench
-     - model covered now; the fit bench by a later part
+     - covered now: the fit bench misses the drop by 2.5% and the efficiency by 2.4% at most (:doc:`model`)
    * - R5
      - The no-load figure includes the load current
      - serious
@@ -85,7 +85,7 @@ with Variable Voltage Gain*.
        0.5, 3.5 and 20 MHz, failing with R_charge doubled or peak and mean swapped; the model
        solves the periodic steady state, because the closed-form mean missed the runs by 9 to
        12% of the drop (:doc:`model`); the fit bench
-     - model covered now; the fit bench by a later part
+     - covered now: the fit bench misses the drop by 2.5% and the efficiency by 2.4% at most (:doc:`model`)
    * - R7
      - A corner-blind Verilog-A model cannot hold 30 mV at every corner
      - serious
@@ -198,8 +198,8 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        as the load at which the pump drops out.
      - tests/test_sizing.py: ``predict`` with a load 0.1% past the drop-out load reports no
        start, and the sizer fails a candidate whose drop-out load is 1e-6 short of 1.25 times
-       the load; the fit bench and the vout_20ua row
-     - sizing covered now; the fit bench and the row by later parts
+       the load; the fit bench at full plate swing, and the vout_20ua row
+     - sizing and fit bench covered now; the vout_20ua row by a later part (load bench)
    * - S2
      - Idle N-gates float and forward-bias the clamp drains
      - serious

@@ -407,6 +407,47 @@ twice the model's. The drop is dominated by I0 / (2 f C), so this moves it littl
 the ripple is predicted 18% high. The predicted supply current holds 1 uA for the oscillator
 and phase generator, which the run does not have.
 
+Fit bench
+---------
+
+The locked rows fit_drop and fit_efficiency are judged by the fit bench (``python3 -m
+kulpumpsizer bench fit``, a [[bench]] command of signoff on negpump_core at tt). It takes the
+optimum of equation (6) for the design at tt and 1.8 V and runs the extracted core at half, one
+and twice that clock through the first-cut drivers of benches/study/core_drivers.sp, from bench
+phases at full plate swing (soft start would cap the current below the optimum, finding S1),
+with 10 uA and the design's output capacitor on VNEG. Each run starts at the predicted mean,
+settles for 16 periods and is measured over 8, and a run in which VNEG still moves by more than
+5% of the drop over the window fails. The prediction is Evaluator.figures at the same clock with
+soft start and the oscillator and phase generator left out, as the bench has neither. The
+figures are from ``signoff sim signoff/negpump.toml fit --corner tt``, which took 3 min 16 s on 8
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - drop, run (mV)
+     - drop, predicted (mV)
+     - efficiency, run (%)
+     - efficiency, predicted (%)
+   * - 0.624 MHz
+     - 372.79
+     - 374.04
+     - 72.80
+     - 73.11
+   * - 1.25 MHz
+     - 194.46
+     - 193.17
+     - 75.53
+     - 76.49
+   * - 2.5 MHz
+     - 105.48
+     - 102.82
+     - 69.00
+     - 70.68
+
+The worst errors are 2.5% on the drop and 2.4% on the efficiency, against 15% for each row.
+
 Errors
 ------
 

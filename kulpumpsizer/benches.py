@@ -89,7 +89,92 @@ quit
     print(f"idd_stop_na = {currents['idd_stop'] * 1e9:.4g}")
 
 
-BENCHES = {"osc": osc}
+FIT_DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "study" / "core_drivers.sp"
+FIT_SETTLE = 16
+FIT_PERIODS = 8
+
+
+def fit_deck(template, header, netlist, freq, cout, start):
+    """The driver study deck at one clock, with signoff's models and the extracted core."""
+    replace = {
+        ".lib": None, ".temp": None, ".param vdd ": None,
+        ".include": f'.include "{header}"\n.include "{netlist}"',
+        ".param period ": f".param period = {1 / freq:.6g}",
+        ".param cout ": f".param cout = {cout:.6g}",
+        ".param settle ": f".param settle = {FIT_SETTLE}",
+        ".param periods ": f".param periods = {FIT_PERIODS}",
+        "* starting VNEG": "* starting VNEG at the predicted mean",
+        ".param start ": f".param start = {start:.6g}",
+    }
+    lines = []
+    for line in template.splitlines():
+        key = next((key for key in replace if line.startswith(key)), None)
+        if key is None:
+            lines.append(line)
+        elif replace[key] is not None:
+            lines.append(replace.pop(key))
+            if key == ".include":
+                replace[".include"] = None
+    missing = [key for key, value in replace.items() if value is not None]
+    if missing:
+        raise BenchError(f"{FIT_DECK} has no line for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def fit():
+    """Predicted drop and efficiency of the core against the extracted core at f_opt/2, f_opt and 2 f_opt."""
+    import concurrent.futures
+
+    from kulpumpsizer import design as design_file, model, sizing
+
+    folder = pathlib.Path(_setting("DIR"))
+    corner = _setting("CORNER")
+    vdd = float(_setting("VDD"))
+    _, evaluator = sizing.load_inputs("signoff/negpump.limits.toml", "design/devices.csv", None)
+    candidate = sizing.candidate_of(design_file.load("design/negpump.json"))
+    load = 10e-6
+    best = model.optimum_frequency(evaluator.figures(candidate, corner, vdd, load)["pump"])
+    template = FIT_DECK.read_text()
+
+    def one(index, freq):
+        predicted = evaluator.figures(candidate, corner, vdd, load, freq=freq, soft_start=False, blocks=False)
+        run = folder / f"fit{index}"
+        run.mkdir(parents=True, exist_ok=True)
+        cout = candidate.output_units * evaluator.devices.unit_cap(corner, sizing.UNIT_UM, sizing.UNIT_UM)
+        log = run_deck(run, "fit", fit_deck(template, _setting("HEADER"), _setting("NETLIST"), freq, cout,
+                                             predicted["vout_mean_v"]))
+        found = {}
+        for name in ("vneg_mean_v", "efficiency_pct", "vneg_from_v", "vneg_to_v"):
+            match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+            if not match:
+                raise BenchError(f"the fit deck at {freq / 1e6:.3g} MHz printed no {name}")
+            found[name] = float(match[1])
+        drop = found["vneg_mean_v"] + vdd
+        if abs(found["vneg_to_v"] - found["vneg_from_v"]) > 0.05 * drop:
+            raise BenchError(f"VNEG still moves at {freq / 1e6:.3g} MHz: {found['vneg_from_v']:.4f} to "
+                             f"{found['vneg_to_v']:.4f} V over the window")
+        return {
+            "freq": freq,
+            "drop": drop,
+            "drop_predicted": predicted["vout_mean_v"] + vdd,
+            "efficiency": found["efficiency_pct"],
+            "efficiency_predicted": predicted["efficiency_pct"],
+        }
+
+    freqs = (best / 2, best, 2 * best)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(freqs)) as pool:
+        results = list(pool.map(lambda item: one(*item), enumerate(freqs)))
+    for result in results:
+        tag = f"{result['freq'] / 1e6:.3g} MHz"
+        print(f"* {tag}: drop {result['drop'] * 1e3:.2f} mV simulated, {result['drop_predicted'] * 1e3:.2f} mV "
+              f"predicted; efficiency {result['efficiency']:.2f} % simulated, {result['efficiency_predicted']:.2f} % predicted")
+    print(f"f_opt_mhz = {best / 1e6:.4g}")
+    print(f"drop_error_pct = {max(measure.error_pct(r['drop'], r['drop_predicted']) for r in results):.4g}")
+    print(f"efficiency_error_pct = "
+          f"{max(measure.error_pct(r['efficiency'], r['efficiency_predicted']) for r in results):.4g}")
+
+
+BENCHES = {"osc": osc, "fit": fit}
 
 
 def main(name):

@@ -244,8 +244,13 @@ class Evaluator:
             sides.append(side)
         return dataclasses.replace(candidate, coupling_p_um=sides[0], coupling_n_um=sides[1])
 
-    def figures(self, candidate, corner, vdd, load, freq=None, cout=None, soft_start=True):
-        """Predicted figures at one point; without soft_start the plates swing fully from the start."""
+    def figures(self, candidate, corner, vdd, load, freq=None, cout=None, soft_start=True, blocks=True):
+        """Predicted figures at one point.
+
+        Without soft_start the plates swing fully from the start, and without blocks the
+        oscillator and the phase generator are left out of the input power, as on a bench
+        that drives the core from its own phases.
+        """
         table = self.devices
         freq = self.clock(candidate, corner, vdd) if freq is None else freq
         unit = table.unit_cap(corner, UNIT_UM, UNIT_UM)
@@ -283,9 +288,11 @@ class Evaluator:
         }
         leakage = sum(width * table.leakage(corner, device, SWITCH_L_UM) for device, width in leak_width.items())
 
+        logic = LOGIC_CAP_F if blocks else 0.0
+        clock = self.oscillator_current(candidate, corner, vdd) if blocks else 0.0
         pump = model.Pump(vdd=vdd, load=load, caps=(flying,), alpha=bottom / flying, beta=top / flying,
-                          coupling=coupling, shifters=shifters, driver_energy=(drivers + LOGIC_CAP_F) * vdd ** 2,
-                          constant=(self.oscillator_current(candidate, corner, vdd) + leakage) * vdd)
+                          coupling=coupling, shifters=shifters, driver_energy=(drivers + logic) * vdd ** 2,
+                          constant=(clock + leakage) * vdd)
         dropout = model.dropout_load(freq, flying, OFFSET_V)
         figures = {
             "pump": pump,

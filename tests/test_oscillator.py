@@ -136,3 +136,18 @@ def test_unknown_bench_fails():
 def test_deck_error_fails(tmp_path):
     with pytest.raises(benches.BenchError):
         benches.run_deck(tmp_path, "broken", "* broken\nr1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n")
+
+
+# the fit bench's deck
+
+def test_fit_deck_takes_signoff_models_and_the_point():
+    deck = benches.fit_deck(benches.FIT_DECK.read_text(), "header.spice", "core.spice", 1.25e6, 32e-12, -1.6)
+    assert '.include "header.spice"' in deck and '.include "core.spice"' in deck
+    assert ".lib" not in deck and ".temp" not in deck and ".param vdd " not in deck
+    assert ".param period = 8e-07" in deck and ".param cout = 3.2e-11" in deck and ".param start = -1.6" in deck
+
+
+def test_fit_deck_without_a_line_fails():
+    template = "\n".join(line for line in benches.FIT_DECK.read_text().splitlines() if not line.startswith(".param cout"))
+    with pytest.raises(benches.BenchError, match="param cout"):
+        benches.fit_deck(template, "header.spice", "core.spice", 1.25e6, 32e-12, -1.6)
