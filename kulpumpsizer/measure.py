@@ -70,3 +70,119 @@ def error_pct(measured, predicted):
     if not math.isfinite(predicted):
         raise MeasureError(f"predicted figure {predicted!r} is not finite")
     return 100 * abs(predicted - measured) / measured
+
+
+# non-overlap gap of the switch-gate phases
+
+GAP_NETS = ("TA", "TB", "NA", "NB", "GPA", "GPB", "GNA", "GNB", "VNEG")
+THRESHOLD_V = 0.3
+
+
+def read_columns(path, names):
+    """Waveforms of a wrdata file of several vectors, each written with its own time column."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"can't read waveform {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields where {2 * len(names)} are expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path.name}: time does not rise")
+    values = {}
+    for index, name in enumerate(names):
+        if not np.allclose(data[:, 2 * index], time, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path.name}: the time column of {name} differs from the first")
+        values[name] = data[:, 2 * index + 1]
+    return time, values
+
+
+def drives(values):
+    """Gate drive of each switch in its conducting sense, against the lower or higher channel terminal."""
+    vss = np.zeros_like(values["VNEG"])
+    return {
+        "MPA": np.maximum(vss, values["NA"]) - values["GPA"],
+        "MPB": np.maximum(vss, values["NB"]) - values["GPB"],
+        "MNA": values["GNA"] - np.minimum(values["NA"], values["VNEG"]),
+        "MNB": values["GNB"] - np.minimum(values["NB"], values["VNEG"]),
+    }
+
+
+def _crossings(time, value, level, rising):
+    above = value >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _gap(first, second, name, least_edges):
+    """Least time from each event of the second list back to the nearest event of the first.
+
+    The nearest event may come after, which gives a negative gap (an overlap). An event with
+    no event of the first list on both sides of it in the window is not judged.
+    """
+    least, judged = math.inf, 0
+    for moment in second:
+        before, after = first[first <= moment], first[first > moment]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        back, ahead = moment - before[-1], after[0] - moment
+        least = min(least, back if back <= ahead else -ahead)
+        judged += 1
+    if judged < least_edges:
+        raise MeasureError(f"{name}: {judged} edges could be judged, fewer than the {least_edges} needed")
+    return float(least)
+
+
+def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
+    """Every interval of the plan's gap definition, in s, over the window (start, stop)."""
+    missing = [name for name in GAP_NETS if name not in values]
+    if missing:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 3:
+        raise MeasureError(f"the window {window} holds {inside.sum()} samples")
+    time = time[inside]
+    values = {name: value[inside] for name, value in values.items()}
+    drive = drives(values)
+    on = {name: _crossings(time, value, threshold, True) for name, value in drive.items()}
+    off = {name: _crossings(time, value, threshold, False) for name, value in drive.items()}
+    for name in drive:
+        if len(on[name]) == 0 or len(off[name]) == 0:
+            raise MeasureError(f"{name} never crosses {threshold:g} V of gate drive in the window")
+
+    found = {}
+    for first, second in (("MPA", "MNA"), ("MPB", "MNB"), ("MNA", "MNB"), ("MPA", "MPB")):
+        found[f"{first} off to {second} on"] = _gap(off[first], on[second], f"{first} to {second}", least_edges)
+        found[f"{second} off to {first} on"] = _gap(off[second], on[first], f"{second} to {first}", least_edges)
+
+    # each switch against its own plate's edges: off before the edge starts, on after it ends
+    for plate, pfet, nfet in (("TA", "MPA", "MNA"), ("TB", "MPB", "MNB")):
+        value = values[plate]
+        high, low = value.max(), value.min()
+        if high - low < 0.1:
+            raise MeasureError(f"{plate} swings {high - low:.3f} V, too little to place its edges")
+        start_fall = _crossings(time, value, high - 0.1 * (high - low), False)
+        end_fall = _crossings(time, value, low + 0.1 * (high - low), False)
+        start_rise = _crossings(time, value, low + 0.1 * (high - low), True)
+        end_rise = _crossings(time, value, high - 0.1 * (high - low), True)
+        found[f"{pfet} off to {plate} falling"] = _gap(off[pfet], start_fall, f"{pfet} to {plate}", least_edges)
+        found[f"{plate} fallen to {nfet} on"] = _gap(end_fall, on[nfet], f"{plate} to {nfet}", least_edges)
+        found[f"{nfet} off to {plate} rising"] = _gap(off[nfet], start_rise, f"{nfet} to {plate}", least_edges)
+        found[f"{plate} risen to {pfet} on"] = _gap(end_rise, on[pfet], f"{plate} to {pfet}", least_edges)
+    return found
