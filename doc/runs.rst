@@ -13,9 +13,10 @@ Sign-off and extraction times
 -----------------------------
 
 The whole ``signoff run`` holds negpump_core and negpump_osc, the osc bench at five corners and
-at ten corner and supply points, and the fault ring_via_open. The osc bench, fifteen runs of the
-extracted ring, takes most of the time. Each figure is the range of the runs shown, timed with
-``/usr/bin/time -f "%e s"`` while other simulations shared the machine.
+at ten corner and supply points, the fit bench at tt (three runs of the extracted core at once),
+and the fault ring_via_open. The benches take most of the time, the fit bench's slowest run about
+three minutes. Each figure is the range of the runs shown, timed with ``/usr/bin/time -f "%e s"``
+while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -23,11 +24,11 @@ extracted ring, takes most of the time. Each figure is the range of the runs sho
    * - command
      - 8 cores
      - two cores
-   * - ``signoff run signoff/negpump.toml``
+   * - ``signoff run signoff/negpump.toml``, before the fit bench was added
      - 54.2 s (one run)
      - 189.5 s (one run)
-   * - the whole .ci/run on a clean clone
-     - 1 min 43 s (one run)
+   * - the whole .ci/run on a clean clone, with the fit bench
+     - 4 min 1 s (one run)
      - not run
    * - ``signoff extract signoff/negpump.toml negpump_core``, before the oscillator was added
      - 2.6 to 3.3 s (three runs)

@@ -18,7 +18,7 @@ On a fresh machine, from the repository's root:
 | `python3 -m kulpumpsizer predict --corner NAME` | predicted output, ripple, supply current and efficiency of the design at one corner |
 | `python3 -m kulpumpsizer netlist`, `layout` | the cell netlists and layouts from the design |
 | `python3 -m kulpumpsizer plates NETLIST` | the flying plates' couplings of an extracted core against their bounds |
-| `python3 -m kulpumpsizer bench osc` | the oscillator's bench, run by signoff at each corner |
+| `python3 -m kulpumpsizer bench osc`, `bench fit` | the oscillator's bench at each corner and the core's fit bench at tt, run by signoff |
 
 `make sized` refreshes the committed device table and design, `make plots` the manual's plot, and `make crossings` runs the oscillator's bench at the crossings of the ranges outside CI (`signoff/crossings.toml`). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
