@@ -29,7 +29,7 @@ while other simulations shared the machine.
      - 189.5 s (one run)
    * - the whole .ci/run on a clean clone, with the fit bench
      - 4 min 1 s (one run)
-     - not run
+     - 6 min 48 s (one run)
    * - ``signoff extract signoff/negpump.toml negpump_core``, before the oscillator was added
      - 2.6 to 3.3 s (three runs)
      - 2.3 to 2.5 s (two runs)
