@@ -709,3 +709,15 @@ NB to ground (0.12 pF) with 4 C VDD f for the couplings gives 13.46 and 18.78 uA
 Before the change the no-load current at ff_hot passed the 20 uA of the iq row before the
 oscillator and the phase generator were counted. After it, 9.56 uA leaves about 10 uA for them
 and for leakage. At tt the efficiency of the core with its drivers is 58.5%.
+
+Phase generator and soft-start studies
+--------------------------------------
+
+Two transistor-level studies toward negpump_phases are kept with their decks and results in
+the READMEs of benches/study/phases and benches/study/softstart. They are not cells yet and are
+not signed off. The phase generator (231 MOS, on the core schematic with an ideal clock and VSR
+tied to VSS) gives a least gap of 8.1 ns at tt, 17.1 ns at ss_cold and 3.7 ns at ff_hot over
+periods 10 to 18, within 16% of a hand calculation of one delay step, and its logic draws 0.95 uA
+at tt and 1.87 uA at ff_hot. The plate-rail tracker holds the offset at 0.22 to 0.27 V and settles
+within 0.05 V in 9 to 75 ns after a rise of VNEG, but it sinks too little current on VSR and one
+of its devices sees 2.09 V at ff_hot.
