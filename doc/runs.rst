@@ -719,5 +719,6 @@ not signed off. The phase generator (231 MOS, on the core schematic with an idea
 tied to VSS) gives a least gap of 8.1 ns at tt, 17.1 ns at ss_cold and 3.7 ns at ff_hot over
 periods 10 to 18, within 16% of a hand calculation of one delay step, and its logic draws 0.95 uA
 at tt and 1.87 uA at ff_hot. The plate-rail tracker holds the offset at 0.22 to 0.27 V and settles
-within 0.05 V in 9 to 75 ns after a rise of VNEG, but it sinks too little current on VSR and one
-of its devices sees 2.09 V at ff_hot.
+within 0.05 V 9 to 16 ns after a rise of VNEG at ff_hot and tt, but takes 75 ns at ss_cold
+against the bound of about 56 ns, sinks too little current on VSR, and one of its devices sees
+2.09 V at ff_hot.
