@@ -23,8 +23,9 @@ MARGIN = {
     "dropout": 1.25,
 }
 
-# the plan's input spread, before the oscillator predicted its own: 2 MHz at the slow corners and
-# 4.5 MHz at the fast ones for 3.5 MHz, each at its own supply and falling as 1/VDD at the other
+# the plan's input spread and oscillator budget, before the oscillator predicted its own: 2 MHz at the
+# slow corners and 4.5 MHz at the fast ones for 3.5 MHz, each at its own supply and falling as 1/VDD at the other
+PLAN_OSCILLATOR_A = 0.5e-6
 PLAN_SPREAD = {"tt": 1.0, "ss_cold": 2.0 / 3.5, "ss_hot": 2.0 / 3.5, "ff_cold": 4.5 / 3.5, "ff_hot": 4.5 / 3.5}
 
 # first-cut drivers (benches/study/core_drivers.sp): plate chain 1/2, 2/4, 10/20 um and
@@ -205,7 +206,7 @@ class Evaluator:
     def oscillator_current(self, candidate, corner, vdd):
         """The running oscillator's supply current at the length its bias takes for the candidate's clock."""
         if self.spread is not None:
-            return 0.5e-6
+            return PLAN_OSCILLATOR_A
         typical = oscillator.frequency(self.devices, "tt", 1.8, oscillator.REFERENCE_L_UM,
                                        wiring_f=self.devices.osc_wiring_f)
         length = oscillator.REFERENCE_L_UM * typical / (candidate.clock_mhz * 1e6)
