@@ -8,33 +8,10 @@ class MeasureError(ValueError):
     """A waveform that can't be measured; never read as a zero or a pass."""
 
 
-def read_waveform(path, columns=2):
-    """Time and value columns of an ngspice wrdata file, checked line by line."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read waveform {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields where {columns} are expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path.name} line {number}: not finite: {line.strip()}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name} holds {len(rows)} samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: time does not rise")
-    return data[:, 0], data[:, 1]
+def read_waveform(path):
+    """Time and value columns of an ngspice wrdata file of one vector, checked line by line."""
+    time, values = read_columns(path, ("value",))
+    return time, values["value"]
 
 
 def rising_edges(time, value, threshold):
