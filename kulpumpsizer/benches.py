@@ -4,10 +4,8 @@ import re
 import subprocess
 
 from kulpumpsizer import measure
+from kulpumpsizer.characterise import ERRORS
 
-# ngspice lines that make a run worthless
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open",
-                    re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -35,7 +33,7 @@ def run_deck(folder, name, text, minutes=10):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {deck}")
-    found = FAILED.search(log)
+    found = ERRORS.search(log)
     if found:
         raise BenchError(f"{deck}: {found.group(0).strip()}")
     return log
@@ -131,8 +129,9 @@ def fit():
     corner = _setting("CORNER")
     vdd = float(_setting("VDD"))
     _, evaluator = sizing.load_inputs("signoff/negpump.limits.toml", "design/devices.csv", None)
-    candidate = sizing.candidate_of(design_file.load("design/negpump.json"))
-    load = 10e-6
+    design = design_file.load("design/negpump.json")
+    candidate = sizing.candidate_of(design)
+    load = design["load_ua"] * 1e-6
     best = model.optimum_frequency(evaluator.figures(candidate, corner, vdd, load)["pump"])
     template = FIT_DECK.read_text()
 

@@ -52,7 +52,8 @@ DUMMY_UM = 2.0
 OUTPUT_GAP_UM = 0.9
 OUTPUT_MARGIN_UM = 7.0
 
-# the core's device row and coupling capacitors under the flying array, as drawn
+# the core's device row and coupling capacitors under the flying array, as drawn for the plan's 14
+# units; the sized core draws 37 um, so the area model runs about 1,100 um2 high
 DEVICE_STRIP_UM = 43.55
 ROUTING_UM2 = 5000.0
 
