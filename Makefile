@@ -1,6 +1,7 @@
 PYTHON ?= python3
 DESIGN := design/negpump.json
-CELLS := negpump_core negpump_osc
+GATES := phases_inverter phases_nand phases_nor phases_register phases_limited_inverter
+CELLS := negpump_core negpump_osc negpump_phases $(GATES)
 SOURCES := $(wildcard kulpumpsizer/*.py kulpumpsizer/layout/*.py)
 
 SETUP := build/setup.stamp

@@ -173,7 +173,33 @@ def fit():
           f"{max(measure.error_pct(r['efficiency'], r['efficiency_predicted']) for r in results):.4g}")
 
 
-BENCHES = {"osc": osc, "fit": fit}
+# phase generator bench: probed nets of wrdata waves.txt in order, and the gap window
+PHASES_WAVES = ("CLK", "TA", "TB", "NA", "NB", "GPA", "GPB", "GNA", "GNB", "VNEG")
+GAP_PERIODS = 8
+
+
+def phases_post():
+    """Gap, forward bias and clock of a run of benches/phases.sp, from its waveforms."""
+    folder = pathlib.Path(_setting("DIR"))
+    vdd = float(_setting("VDD"))
+    time, values = measure.read_columns(folder / "waves.txt", PHASES_WAVES)
+    values["VDD"] = vdd + 0 * time
+
+    edges = measure.rising_edges(time, values["CLK"], vdd / 2)
+    if len(edges) < GAP_PERIODS + 3:
+        raise BenchError(f"the clock rose {len(edges)} times, fewer than the {GAP_PERIODS + 3} needed")
+    window = (edges[-GAP_PERIODS - 1], edges[-1])
+    found = measure.gaps(time, values, window)
+    where, least = measure.worst(found, greatest=False)
+    junction, bias = measure.worst(measure.forward(values))
+
+    print(f"* least gap: {where}; largest forward bias: {junction}")
+    print(f"freq_mhz = {GAP_PERIODS / (window[1] - window[0]) / 1e6:.5g}")
+    print(f"gap_min_ns = {least * 1e9:.4g}")
+    print(f"forward_max_v = {bias:.4g}")
+
+
+BENCHES = {"osc": osc, "fit": fit, "phases_post": phases_post}
 
 
 def main(name):

@@ -107,6 +107,41 @@ def _crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def _transitions(time, value, low, high):
+    """Start and end of every whole rise from below low to above high, and of every whole fall.
+
+    A rise starts where the value last leaves the low band and ends where it first enters the
+    high band, so ringing and glitches that return to the band they left make no edge.
+    """
+    starts = {True: [], False: []}
+    ends = {True: [], False: []}
+    below = value < low
+    above = value > high
+    state = None
+    left = None
+    for index in range(1, len(value)):
+        if below[index - 1] and not below[index]:
+            left = (True, _between(time, value, index, low))
+        if above[index - 1] and not above[index]:
+            left = (False, _between(time, value, index, high))
+        if above[index] and not above[index - 1] and state is False and left and left[0]:
+            starts[True].append(left[1])
+            ends[True].append(_between(time, value, index, high))
+        if below[index] and not below[index - 1] and state is True and left and not left[0]:
+            starts[False].append(left[1])
+            ends[False].append(_between(time, value, index, low))
+        if below[index]:
+            state = False
+        elif above[index]:
+            state = True
+    return tuple(np.array(group) for group in (starts[True], ends[True], starts[False], ends[False]))
+
+
+def _between(time, value, index, level):
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
 def _gap(first, second, name, least_edges):
     """Least time from each event of the second list back to the nearest event of the first.
 
@@ -154,12 +189,42 @@ def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
         high, low = value.max(), value.min()
         if high - low < 0.1:
             raise MeasureError(f"{plate} swings {high - low:.3f} V, too little to place its edges")
-        start_fall = _crossings(time, value, high - 0.1 * (high - low), False)
-        end_fall = _crossings(time, value, low + 0.1 * (high - low), False)
-        start_rise = _crossings(time, value, low + 0.1 * (high - low), True)
-        end_rise = _crossings(time, value, high - 0.1 * (high - low), True)
+        start_rise, end_rise, start_fall, end_fall = _transitions(time, value, low + 0.1 * (high - low),
+                                                                 high - 0.1 * (high - low))
         found[f"{pfet} off to {plate} falling"] = _gap(off[pfet], start_fall, f"{pfet} to {plate}", least_edges)
         found[f"{plate} fallen to {nfet} on"] = _gap(end_fall, on[nfet], f"{plate} to {nfet}", least_edges)
         found[f"{nfet} off to {plate} rising"] = _gap(off[nfet], start_rise, f"{nfet} to {plate}", least_edges)
         found[f"{plate} risen to {pfet} on"] = _gap(end_rise, on[pfet], f"{plate} to {pfet}", least_edges)
     return found
+
+
+# forward bias of the core's junctions
+
+JUNCTIONS = {
+    "MNA drain (NA below VNEG)": lambda v: v["VNEG"] - v["NA"],
+    "MNB drain (NB below VNEG)": lambda v: v["VNEG"] - v["NB"],
+    "MPA drain (NA above VSS)": lambda v: v["NA"],
+    "MPB drain (NB above VSS)": lambda v: v["NB"],
+    "MCNA drain (GNA below VNEG)": lambda v: v["VNEG"] - v["GNA"],
+    "MCNB drain (GNB below VNEG)": lambda v: v["VNEG"] - v["GNB"],
+    "MCPA drain (GPA above VSS)": lambda v: v["GPA"],
+    "MCPB drain (GPB above VSS)": lambda v: v["GPB"],
+    "p-well (VNEG above VDD)": lambda v: v["VNEG"] - v["VDD"],
+}
+
+
+def forward(values):
+    """Largest forward bias of each core junction over the waveforms, in V."""
+    missing = [name for name in ("NA", "NB", "GNA", "GNB", "GPA", "GPB", "VNEG", "VDD") if name not in values]
+    if missing:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    return {name: float(np.max(bias(values))) for name, bias in JUNCTIONS.items()}
+
+
+def worst(figures, greatest=True):
+    """Name and value of the greatest (or least) figure; an empty set is an error."""
+    if not figures:
+        raise MeasureError("no figures to pick from")
+    pick = max if greatest else min
+    name = pick(figures, key=figures.get)
+    return name, figures[name]

@@ -105,6 +105,30 @@ def osc(design, source="design/negpump.json"):
     return "\n".join(lines)
 
 
+def _flat(name, ports, devices, source):
+    lines = [
+        f"* written by `{GENERATOR}` from {source}; do not edit",
+        f".subckt {name} {' '.join(ports)}",
+        "",
+    ]
+    lines += [device_line(device) for device in devices]
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def phases(design, source="design/negpump.json"):
+    from kulpumpsizer import phases as generator
+
+    return _flat("negpump_phases", generator.PORTS, generator.circuit(), source)
+
+
+def gates():
+    from kulpumpsizer import phases as generator
+
+    return {f"{name}.spice": _flat(name, ports, build(), "kulpumpsizer/phases.py")
+            for name, (ports, build) in generator.GATES.items()}
+
+
 def write_all(design_path, out_dir):
     """Write every cell netlist, or nothing when the design or kit can't be used."""
     design = design_file.load(design_path)
@@ -112,6 +136,8 @@ def write_all(design_path, out_dir):
     texts = {
         "negpump_core.spice": core(design, source=_display(design_path)),
         "negpump_osc.spice": osc(design, source=_display(design_path)),
+        "negpump_phases.spice": phases(design, source=_display(design_path)),
+        **gates(),
     }
 
     out_dir = pathlib.Path(out_dir)

@@ -90,6 +90,18 @@ def test_overlap_reads_negative():
     assert found["MPA off to TA falling"] < -2e-9
 
 
+def test_ringing_and_glitches_make_no_plate_edge():
+    time, values = four_phase(2e-9, 2e-9)
+    clean = least(measure.gaps(time, values, WINDOW))[1]
+    # a ring through the 90% level just after each rise of TA, and a 0.25 V bump on TB while it is low
+    for index in range(4):
+        top = index * PERIOD + EDGE + 0.3e-9
+        values["TA"] = values["TA"] - 0.3 * ((time > top) & (time < top + 0.2e-9))
+        bump = index * PERIOD + EDGE + 2.5e-9
+        values["TB"] = values["TB"] + 0.25 * ((time > bump) & (time < bump + 0.3e-9))
+    assert least(measure.gaps(time, values, WINDOW))[1] == pytest.approx(clean, abs=0.03e-9)
+
+
 # edges that never come, and bad files
 
 def test_switch_that_never_turns_on_fails():

@@ -44,7 +44,10 @@ def test_core_labels_every_port(drawn):
         for shape in block.cell.shapes(index).each():
             if shape.is_text():
                 found[shape.text_string] = metal
-    assert found == {name: port.layer for name, port in block.ports.items()}
+    ports = {name: port.layer for name, port in block.ports.items()}
+    assert {name: metal for name, metal in found.items() if name in ports} == ports
+    # the probed inner nets are labelled too, and are not ports
+    assert set(found) - set(ports) == set(core.PROBED)
 
 
 def test_core_is_deterministic(drawn):

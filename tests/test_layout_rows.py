@@ -137,7 +137,7 @@ def test_single_pin_port_is_routed():
     ([Device("MN", "nfet", 1.0, 0.15, 1, "Y", "A", "VSS"), Device("MP", "pfet", 1.0, 0.15, 1, "Y", "A", "VDD")],
      ["A", "Y", "Z"]),
     ([Device("MN", "nfet", 1.0, 0.15, 1, "Y", "A", "VSS"), Device("MM", "nfet", 1.0, 0.15, 1, "Y", "A", "VSS")],
-     ["A", "Y"]),
+     ["A", "Y", "VDD"]),
 ])
 def test_bad_devices_raise(devices, ports):
     with pytest.raises(ValueError):
@@ -148,3 +148,54 @@ def test_order_must_name_every_device():
     devices, ports = inverter()
     with pytest.raises(ValueError):
         rows.block(tech.new_layout(), "bad", devices, ports, order=["MP"])
+
+
+def tracker():
+    return [
+        Device("MNA", "nfet", 1.0, 0.3, 1, "T1", "EN", "VNEG"),
+        Device("MNB", "nfet", 1.0, 0.3, 1, "T2", "T1", "VNEG"),
+        Device("MNC", "nfet", 0.5, 0.3, 1, "T1", "T2", "VNEG"),
+    ]
+
+
+def test_single_row_blocks():
+    layout = tech.new_layout()
+    nfets = rows.block(layout, "nfets", tracker(), ["EN", "T2", "VNEG"], ground="VNEG")
+    pfets = rows.block(layout, "pfets", [Device("MP", "pfet", 1.0, 0.15, 1, "Y", "A", "X"),
+                                         Device("MQ", "pfet", 1.0, 0.15, 1, "Y", "B", "X")], ["A", "B", "Y", "X"],
+                       supply="X")
+    assert set(nfets.ports) == {"EN", "T2", "VNEG"}
+    assert pfets.ports["X"].box.top == pytest.approx(pfets.cell.dbbox().top)
+    assert db.Region(nfets.cell.begin_shapes_rec(tech.layer(layout, "nwell"))).is_empty()
+
+
+def test_isolated_block_keeps_the_island_rules():
+    layout = tech.new_layout()
+    devices = tracker() + [Device("MP", "pfet", 1.0, 0.15, 1, "T2", "EN", "VDD")]
+    block = rows.block(layout, "island", devices, ["EN", "T2"], ground="VNEG", isolated=True)
+    assert set(block.ports) == {"EN", "T2", "VDD", "VNEG", "VSS"}
+    deep = db.Region(block.cell.begin_shapes_rec(tech.layer(layout, "dnwell")))
+    wells = db.Region(block.cell.begin_shapes_rec(tech.layer(layout, "nwell"))).merged()
+    unrelated = wells.not_interacting(deep)
+    assert not unrelated.is_empty()
+    assert deep.separation_check(unrelated, 4500).is_empty()
+
+
+def test_side_is_chosen():
+    layout = tech.new_layout()
+    block = rows.block(layout, "sided", tracker(), ["EN", "T2", "VNEG"], ground="VNEG",
+                       sides={"EN": "right", "T2": "left"})
+    assert block.ports["EN"].box.right == pytest.approx(block.cell.dbbox().right)
+    assert block.ports["T2"].box.left == pytest.approx(0)
+
+
+@pytest.mark.parametrize("sides", [{"EN": "top"}, {"VNEG": "left"}, {"Q": "left"}])
+def test_side_that_does_not_exist_raises(sides):
+    with pytest.raises(ValueError):
+        rows.block(tech.new_layout(), "bad", tracker(), ["EN", "T2", "VNEG"], ground="VNEG", sides=sides)
+
+
+def test_isolated_ring_net_on_a_device_raises():
+    devices = tracker() + [Device("MND", "nfet", 1.0, 0.3, 1, "VSS", "EN", "VNEG")]
+    with pytest.raises(ValueError):
+        rows.block(tech.new_layout(), "bad", devices, ["EN", "T2"], ground="VNEG", isolated=True)

@@ -1,6 +1,6 @@
 import pathlib
 
-from kulpumpsizer import design as design_file, oscillator
+from kulpumpsizer import design as design_file, oscillator, phases
 from kulpumpsizer.layout import core, rows, tech
 
 GENERATOR = "python3 -m kulpumpsizer layout"
@@ -12,10 +12,22 @@ def osc(layout, design):
     return rows.block(layout, "negpump_osc", devices, list(oscillator.PORTS))
 
 
+def phase_generator(layout, design):
+    devices = phases.circuit()
+    return rows.block(layout, "negpump_phases", devices, list(phases.PORTS), order=phases.placement(devices))
+
+
+def _gate(name):
+    ports, build = phases.GATES[name]
+    return lambda layout, design: rows.block(layout, name, build(), list(ports))
+
+
 def draw(design):
     """Every cell of the macro drawn so far, each in a layout of its own."""
     drawn = {}
-    for name, generator in (("negpump_core", core.negpump_core), ("negpump_osc", osc)):
+    generators = [("negpump_core", core.negpump_core), ("negpump_osc", osc), ("negpump_phases", phase_generator)]
+    generators += [(name, _gate(name)) for name in phases.GATES]
+    for name, generator in generators:
         layout = tech.new_layout()
         drawn[name] = (layout, generator(layout, design))
     return drawn

@@ -6,6 +6,7 @@ from kulpumpsizer.layout.tech import Port, snap
 PORTS = ("VDD", "VSS", "VNEG", "TA", "TB", "SPA", "SPB", "SNA", "SNB")
 
 DEVICE_GAP = 1.0  # between devices inside one well
+PROBED = ("NA", "NB", "GPA", "GPB", "GNA", "GNB")
 WELL_GAP = 1.0  # between the pfet well and the deep n-well island
 DNWELL_NWELL_SPACE = 4.5
 TRACK_WIDTH = 0.4
@@ -283,5 +284,10 @@ def negpump_core(layout, design):
     for key, net in (("CPA", "SPA"), ("CPB", "SPB"), ("CNA", "SNA"), ("CNB", "SNB")):
         nets[net] = [pins[net], placed_caps[key].port("BOT")]
     router.check(cell, nets)
+
+    # probed inner nets keep their names in an extraction that can't be matched to the schematic
+    for net in PROBED:
+        piece = nets[net][0]
+        tech.label(cell, piece.layer, net, piece.box.center().x, piece.box.center().y)
 
     return tech.Block(cell, {net: pins[net] for net in PORTS})

@@ -21,6 +21,12 @@ PIN_LENGTH = 500
 LANDING = 200
 SEARCH = 2000  # positions tried for one device before giving up
 ROUNDS = 6  # placements tried with shared channel lines
+LINK = 800  # room beside the pfet ring of an island for the column that ties its n-well ring to the supply
+SIDES = ("left", "right")
+
+# island rings outside the ground ring: gap, n-well ring, gap, substrate ring
+WELL_RING = tech.RULES["dnwell_nwell_inside"] + tech.RULES["dnwell_nwell_outside"]
+SHELL = 2 * CLEARANCE + int(round(WELL_RING * 1000)) + RAIL
 
 TERMINALS = (("G", "gate"), ("D", "drain"), ("S", "source"))
 
@@ -181,7 +187,12 @@ def _outward_first(start, stop):
     return values
 
 
-def _check(devices, ports, supply, ground):
+def _rails(devices, supply, ground):
+    kinds = {device.kind for device in devices}
+    return {net for net, kind in ((supply, "pfet"), (ground, "nfet")) if kind in kinds}
+
+
+def _check(devices, ports, supply, ground, island=None):
     if not devices:
         raise ValueError("a block needs devices")
     if supply == ground:
@@ -203,15 +214,27 @@ def _check(devices, ports, supply, ground):
             if not isinstance(net, str) or not net:
                 raise ValueError(f"device {device.name}: {field} must name a net, not {net!r}")
             pins[net] = pins.get(net, 0) + 1
+    rails = _rails(devices, supply, ground)
+    wells_only = set(island or ())
     for net, count in pins.items():
-        if count == 1 and net not in ports and net not in (supply, ground):
+        if count == 1 and net not in ports and net not in rails:
             raise ValueError(f"net {net} reaches one pin only and is not a port")
     for net in ports:
-        if net not in pins and net not in (supply, ground):
+        if net not in pins and net not in rails | wells_only:
             raise ValueError(f"port {net} is on no device")
-    kinds = {device.kind for device in devices}
-    if kinds != set(mos.KINDS):
-        raise ValueError("a block needs at least one nfet and one pfet")
+    if island is None:
+        return
+    tie, substrate = island
+    if ground not in rails:
+        raise ValueError("an isolated block needs at least one nfet")
+    if len({ground, tie, substrate}) < 3:
+        raise ValueError(f"ground {ground}, island tie {tie} and substrate {substrate} must be three nets")
+    if substrate == supply:
+        raise ValueError(f"supply {supply} can't be the substrate of an isolated block")
+    # the tie net has no track of its own, it is reached through the supply rail or not at all
+    for net in (tie, substrate):
+        if net in pins and net not in rails:
+            raise ValueError(f"net {net} of the island's rings is on a device")
 
 
 def _ordered(devices, order):
@@ -223,14 +246,14 @@ def _ordered(devices, order):
     return [named[name] for name in order]
 
 
-def _classes(devices, supply, ground):
+def _classes(devices, rails):
     """Sort key of each channel net, which puts nets of pfets only at the top of the channel and nets of nfets
     only at the bottom."""
     counts = {}
     for index, device in enumerate(devices):
         for _, field in TERMINALS:
             net = getattr(device, field)
-            if net not in (supply, ground):
+            if net not in rails:
                 entry = counts.setdefault(net, [0, 0, index])
                 entry[device.kind == "nfet"] += 1
     classes = {}
@@ -243,35 +266,59 @@ def _classes(devices, supply, ground):
 class _Plan:
     """Heights of the rings, rows and channel lines, in nm, and where each net lands."""
 
-    def __init__(self, slots, lines, assignment, supply, ground):
+    def __init__(self, slots, lines, assignment, supply, ground, isolated=False):
         self.supply = supply
         self.ground = ground
+        self.isolated = isolated
+        self.kinds = {slot.device.kind for slot in slots}
         self.enclosure = mos.rule("nwell_ntap_enclosure")
-        self.ring_x = self.enclosure
-        ring_y = mos.rule("implant_enclosure")
-        self.n_bottom = ring_y + RAIL + CLEARANCE
-        n_top = self.n_bottom + max(slot.height() for slot in slots if not slot.mirror)
-        inner_ground = n_top + CLEARANCE
-        self.channel = inner_ground + RAIL
+        implant = mos.rule("implant_enclosure")
+        self.ring_x = {"pfet": self.enclosure, "nfet": self.enclosure}
+        if isolated:
+            self.ring_x = {"pfet": self.enclosure + LINK, "nfet": implant + SHELL}
+        self.bands = {}
+        shell = SHELL if isolated else 0
+
+        # nfet row in its ground ring, inside an island when isolated
+        self.channel = 0
+        self.n_bottom = 0
+        if "nfet" in self.kinds:
+            ring_y = implant + shell
+            self.n_bottom = ring_y + RAIL + CLEARANCE
+            n_top = self.n_bottom + max(slot.height() for slot in slots if not slot.mirror)
+            inner_ground = n_top + CLEARANCE
+            self.channel = inner_ground + RAIL + shell
+            self.bands["ground"] = (ring_y, ring_y + RAIL)
+            self.bands["inner_ground"] = (inner_ground, inner_ground + RAIL)
+
+        # channel, then the pfet row in its n-well
         inner_supply = self.channel + (lines + 1) * TRACK_PITCH
-        p_bottom = inner_supply + RAIL + CLEARANCE
-        self.p_top = p_bottom + max(slot.height() for slot in slots if slot.mirror)
-        outer_supply = self.p_top + CLEARANCE
-        self.height = outer_supply + RAIL + self.enclosure
+        self.height = inner_supply
+        self.p_top = 0
+        if "pfet" in self.kinds:
+            if isolated:
+                deep_top = self.bands["inner_ground"][1] + CLEARANCE + mos.rule("dnwell_nwell_inside")
+                inner_supply = max(inner_supply, deep_top + mos.rule("dnwell_nwell_space") + self.enclosure)
+            p_bottom = inner_supply + RAIL + CLEARANCE
+            self.p_top = p_bottom + max(slot.height() for slot in slots if slot.mirror)
+            outer_supply = self.p_top + CLEARANCE
+            self.height = outer_supply + RAIL + self.enclosure
+            self.bands["inner_supply"] = (inner_supply, inner_supply + RAIL)
+            self.bands["supply"] = (outer_supply, outer_supply + RAIL)
         self.tracks = {net: self.channel + (lines - line) * TRACK_PITCH for net, line in assignment.items()}
-        self.bands = {
-            "ground": (ring_y, ring_y + RAIL),
-            "inner_ground": (inner_ground, inner_ground + RAIL),
-            "inner_supply": (inner_supply, inner_supply + RAIL),
-            "supply": (outer_supply, outer_supply + RAIL),
-        }
         self.middle = {key: (low + high) // 2 for key, (low, high) in self.bands.items()}
+
+    def rails(self):
+        return {net for net, kind in ((self.supply, "pfet"), (self.ground, "nfet")) if kind in self.kinds}
+
+    def width(self, rights):
+        return max(rights[kind] + RAIL + self.ring_x[kind] for kind in rights)
 
     def target(self, slot, net):
         """Where a terminal's column lands as (y, on a ring), or None for a met1 strap to its own ring."""
-        if net == self.supply:
+        if net == self.supply and "pfet" in self.kinds:
             return None if slot.mirror else (self.middle["inner_supply"], True)
-        if net == self.ground:
+        if net == self.ground and "nfet" in self.kinds:
             return (self.middle["inner_ground"], True) if slot.mirror else None
         return self.tracks[net], False
 
@@ -319,9 +366,8 @@ def _fit(slot, x, taken, plan):
 
 
 def _place(slots, plan):
-    """Place both rows from the left, always the row that lags behind; returns the right end of the devices."""
-    start = plan.ring_x + RAIL + CLEARANCE
-    cursor = {kind: start for kind in mos.KINDS}
+    """Place both rows from the left, always the row that lags behind; returns the right end of each row."""
+    cursor = {kind: plan.ring_x[kind] + RAIL + CLEARANCE for kind in mos.KINDS}
     queue = {kind: [slot for slot in slots if slot.device.kind == kind] for kind in mos.KINDS}
     taken = []
     while queue["pfet"] or queue["nfet"]:
@@ -334,11 +380,16 @@ def _place(slots, plan):
             raise router.RouteError(f"no free columns for {slot.device.name}")
         taken += [(vertical.net, *shape) for vertical in slot.verticals for shape in vertical.shapes]
         cursor[kind] = slot.right + DEVICE_GAP
-    return max(slot.right for slot in slots) + CLEARANCE
+    rights = {}
+    for slot in slots:
+        kind = slot.device.kind
+        rights[kind] = max(rights.get(kind, 0), slot.right + CLEARANCE)
+    return rights
 
 
-def _reach(slots, ports, width):
-    """Left and right end of each track, out to the nearer edge for a port."""
+def _reach(slots, ports, width, sides=None):
+    """Left and right end of each track, out to the nearer edge (or the chosen one) for a port."""
+    sides = sides or {}
     columns = {}
     for slot in slots:
         for vertical in slot.verticals:
@@ -348,7 +399,8 @@ def _reach(slots, ports, width):
     for net, xs in columns.items():
         low, high = min(xs), max(xs)
         if net in ports:
-            if low <= width - high:
+            side = sides.get(net) or ("left" if low <= width - high else "right")
+            if side == "left":
                 low = -math.inf
             else:
                 high = math.inf
@@ -383,19 +435,37 @@ def _fits(assignment, reach):
                for members in lines.values() for first, second in itertools.combinations(members, 2))
 
 
-def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None):
+def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None, sides=None,
+          isolated=False, tie="VDD", substrate="VSS"):
     """Draw devices in two rows, pfets on top, with their nets routed in a channel between the rows.
 
     Every net in ports gets a labelled met2 pin on the cell's edge. Supply
     and ground pins are rails along the top and bottom, and any other port
-    is its track, carried out to the nearer side.
+    is its track, carried out to the nearer side or to the side that sides
+    names for it. A block may hold one kind of device only, and then has
+    the one rail.
+
+    With isolated set, the nfets sit in a p-well on ground inside a deep
+    n-well, whose n-well ring is on tie and whose outer p-tap ring is on
+    substrate. Substrate is the bottom rail, and ground and tie are met2
+    strips across the whole cell over the bottom sides of their rings.
     """
     if isinstance(ports, str):
         ports = ports.split()
     ports = list(dict.fromkeys(ports))
     devices = list(devices)
-    _check(devices, ports, supply, ground)
+    island = (tie, substrate) if isolated else None
+    if isolated:
+        ports += [net for net in (ground, tie, substrate) if net not in ports]
+    _check(devices, ports, supply, ground, island)
     devices = _ordered(devices, order)
+    rails = _rails(devices, supply, ground)
+    sides = dict(sides or {})
+    for net, side in sides.items():
+        if net not in ports or net in rails or net in (island or ()):
+            raise ValueError(f"{net} is not a port carried on a track, so it has no side to choose")
+        if side not in SIDES:
+            raise ValueError(f"side of {net} must be one of {SIDES}, not {side!r}")
     if layout.has_cell(name):
         raise ValueError(f"{name} is already drawn in this layout")
     if layout.dbu != tech.DBU:
@@ -403,36 +473,31 @@ def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None):
     slots = [_Slot(layout, device) for device in devices]
 
     # one line for each net first, then shared lines, kept when the placement holds to them and the cell is smaller
-    classes = _classes(devices, supply, ground)
+    classes = _classes(devices, rails)
     single = {net: line for line, net in enumerate(sorted(classes, key=classes.get))}
-    plan = _Plan(slots, len(single), single, supply, ground)
-    right = _place(slots, plan)
-    assignment, lines = _pack(classes, _reach(slots, ports, _width(plan, right)))
+    plan = _Plan(slots, len(single), single, supply, ground, isolated)
+    rights = _place(slots, plan)
+    assignment, lines = _pack(classes, _reach(slots, ports, plan.width(rights), sides))
     smaller = False
     for _ in range(ROUNDS):
-        trial = _Plan(slots, lines, assignment, supply, ground)
+        trial = _Plan(slots, lines, assignment, supply, ground, isolated)
         try:
-            trial_right = _place(slots, trial)
+            trial_rights = _place(slots, trial)
         except router.RouteError:
             break
-        reach = _reach(slots, ports, _width(trial, trial_right))
+        reach = _reach(slots, ports, trial.width(trial_rights), sides)
         if _fits(assignment, reach):
-            smaller = _width(trial, trial_right) * trial.height < _width(plan, right) * plan.height
+            smaller = trial.width(trial_rights) * trial.height < plan.width(rights) * plan.height
             break
         assignment, lines = _pack(classes, reach)
     if smaller:
-        plan, right = trial, trial_right
+        plan, rights = trial, trial_rights
     else:
-        right = _place(slots, plan)
-    return _draw(layout, name, slots, plan, right, ports)
+        rights = _place(slots, plan)
+    return _draw(layout, name, slots, plan, plan.width(rights), ports, sides, island)
 
 
-def _width(plan, right):
-    return right + RAIL + plan.enclosure
-
-
-def _draw(layout, name, slots, plan, right, ports):
-    width = _width(plan, right)
+def _draw(layout, name, slots, plan, width, ports, sides, island):
     height = plan.height
     bands = plan.bands
     middle = plan.middle
@@ -440,20 +505,36 @@ def _draw(layout, name, slots, plan, right, ports):
     for slot in slots:
         cell.insert(db.CellInstArray(slot.block.cell.cell_index(), slot.trans()))
 
-    # tap rings and the well
-    opening_x = plan.ring_x + RAIL
-    inner_width = right - opening_x
-    rings = (("ptap", bands["ground"][1], bands["inner_ground"][0]),
-             ("ntap", bands["inner_supply"][1], bands["supply"][0]))
-    for kind, bottom, top in rings:
-        ring = wells.tap_ring(layout, kind, inner_width / 1000, (top - bottom) / 1000, RAIL / 1000)
-        cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(opening_x, bottom)))
-    well_bottom = bands["inner_supply"][0] - plan.enclosure
-    tech.box(cell, "nwell", 0, well_bottom / 1000, width / 1000, height / 1000)
+    def opening(kind):
+        return plan.ring_x[kind] + RAIL, width - plan.ring_x[kind] - RAIL
 
     def band(key):
+        ring_x = plan.ring_x["pfet" if "supply" in key else "nfet"]
         low, high = bands[key]
-        return plan.ring_x, low, width - plan.ring_x, high
+        return ring_x, low, width - ring_x, high
+
+    # tap rings, the island and the well
+    island_ports = {}
+    if "nfet" in plan.kinds:
+        left, right = opening("nfet")
+        bottom, top = bands["ground"][1], bands["inner_ground"][0]
+        if island:
+            usable = ((right - left - 2 * CLEARANCE) / 1000, (top - bottom - 2 * CLEARANCE) / 1000)
+            well = wells.deep_nwell_island(layout, *usable, RAIL / 1000, CLEARANCE / 1000)
+            origin = (left + CLEARANCE, bottom + CLEARANCE)
+            cell.insert(db.CellInstArray(well.cell.cell_index(), db.Trans(*origin)))
+            island_ports = {key: _nm_box(port.box.moved(origin[0] / 1000, origin[1] / 1000))
+                            for key, port in well.ports.items()}
+        else:
+            ring = wells.tap_ring(layout, "ptap", (right - left) / 1000, (top - bottom) / 1000, RAIL / 1000)
+            cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(left, bottom)))
+    if "pfet" in plan.kinds:
+        left, right = opening("pfet")
+        bottom, top = bands["inner_supply"][1], bands["supply"][0]
+        ring = wells.tap_ring(layout, "ntap", (right - left) / 1000, (top - bottom) / 1000, RAIL / 1000)
+        cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(left, bottom)))
+        well_bottom = bands["inner_supply"][0] - plan.enclosure
+        tech.box(cell, "nwell", 0, well_bottom / 1000, width / 1000, height / 1000)
 
     # rail nets on met1, straight to the ring on their side
     for slot in slots:
@@ -480,7 +561,7 @@ def _draw(layout, name, slots, plan, right, ports):
     # tracks, out to the nearer edge for a port
     pins = {}
     half = TRACK_WIDTH // 2
-    for net, (low, high) in _reach(slots, ports, width).items():
+    for net, (low, high) in _reach(slots, ports, width, sides).items():
         y = plan.tracks[net]
         if low == -math.inf:
             low = half
@@ -490,15 +571,34 @@ def _draw(layout, name, slots, plan, right, ports):
             pins[net] = (width - PIN_LENGTH, y - half, width, y + half)
         router.wire(cell, "met2", (low / 1000, y / 1000), (high / 1000, y / 1000), TRACK_WIDTH / 1000)
 
-    # supply and ground rails on met2, out to the cell's edge
+    # supply and ground rails on met2, out to the cell's edge, and the island's strips across the cell
     inset = _nm(router.CUTS[("met1", "met2")].lower)
-    for net, key, edge in ((plan.ground, "ground", 0), (plan.supply, "supply", height)):
-        left, low, right_end, high = band(key)
+    rails = []
+    if "nfet" in plan.kinds and not island:
+        rails.append((plan.ground, band("ground"), 0))
+    if "pfet" in plan.kinds:
+        rails.append((plan.supply, band("supply"), height))
+    if island:
+        tie, substrate = island
+        rails += [(plan.ground, island_ports["VNEG"], None), (tie, island_ports["VDD"], None),
+                  (substrate, island_ports["VSS"], 0)]
+    for net, (left, low, right_end, high), edge in rails:
         router.stack(cell, "met1", "met2", _um_box((left + inset, low + inset, right_end - inset, high - inset)))
-        rail = (0, min(low, edge), width, max(high, edge))
+        rail = (0, low, width, high) if edge is None else (0, min(low, edge), width, max(high, edge))
         router.rect(cell, "met2", _um_box(rail))
         if net in ports:
             pins[net] = rail
+
+    # the island's n-well ring on the supply rail, through a met3 column in the room left of the pfet ring
+    if island and island[0] == plan.supply and "pfet" in plan.kinds:
+        x = plan.enclosure + LINK // 2
+        x -= x % 5
+        low = (island_ports["VDD"][1] + island_ports["VDD"][3]) // 2
+        high = middle["supply"]
+        for y in (low, high):
+            router.stack(cell, "met2", "met3", _landing(x, y))
+        router.wire(cell, "met3", (x / 1000, low / 1000), (x / 1000, high / 1000), router.WIDTH["met3"])
+        pins[island[0]] = (0, bands["supply"][0], width, height)
 
     block_ports = {}
     for net in ports:
@@ -513,8 +613,257 @@ def _draw(layout, name, slots, plan, right, ports):
             port = Port(f"{slot.device.name}.{terminal}", "met1", _um_box(slot.port(terminal)))
             traced.setdefault(slot.net(terminal), []).append(port)
     for net, keys in ((plan.ground, ("ground", "inner_ground")), (plan.supply, ("supply", "inner_supply"))):
-        traced.setdefault(net, []).extend(Port(key, "met1", _um_box(band(key))) for key in keys)
+        if all(key in bands for key in keys):
+            traced.setdefault(net, []).extend(Port(key, "met1", _um_box(band(key))) for key in keys)
+    if island:
+        for key, net in zip(("VDD", "VSS"), island):
+            traced.setdefault(net, []).append(Port(key, "met1", _um_box(island_ports[key])))
     for net, port in block_ports.items():
         traced[net].append(port)
     router.check(cell, traced)
     return tech.Block(cell, block_ports)
+
+
+class _Member:
+    """A block in a joined row, with its pins and the sides that each pin reaches."""
+
+    def __init__(self, block):
+        self.block = block
+        self.frame = _nm_box(block.cell.dbbox())
+        self.x = 0
+        self.pins = {}
+        for net, port in block.ports.items():
+            if port.layer != "met2":
+                raise ValueError(f"{block.cell.name}: port {net} is on {port.layer}, not met2")
+            box = _nm_box(port.box)
+            touches = {side for side, hit in (("left", box[0] == self.frame[0]), ("right", box[2] == self.frame[2]))
+                       if hit}
+            if not touches:
+                raise ValueError(f"{block.cell.name}: port {net} reaches neither side")
+            self.pins[net] = (box, touches)
+        region = db.Region(block.cell.begin_shapes_rec(tech.layer(block.cell.layout(), "met3")))
+        self.met3 = _nm_box(region.bbox().to_dtype(tech.DBU)) if not region.is_empty() else None
+
+    def margin(self, layer, side):
+        """Distance from a side of the frame to the nearest shape on a layer, or None."""
+        region = db.Region(self.block.cell.begin_shapes_rec(tech.layer(self.block.cell.layout(), layer)))
+        if region.is_empty():
+            return None
+        box = _nm_box(region.bbox().to_dtype(tech.DBU))
+        return box[0] - self.frame[0] if side == "left" else self.frame[2] - box[2]
+
+    def reach(self, side):
+        """Centre of the first column in the gap beside a side, clear of this block's met3."""
+        pad = _pads()["met3"]
+        space = _nm(router.SPACE["met3"])
+        margin = self.margin("met3", side)
+        return pad if margin is None else pad + max(0, space - margin)
+
+    def edge(self, side):
+        return self.x + (self.frame[0] if side == "left" else self.frame[2])
+
+
+def _well_gap(left, right):
+    """Least space between two neighbours for their n-wells and deep n-wells."""
+    spaces = ((("nwell", "nwell"), "nwell_space"), (("dnwell", "nwell"), "dnwell_nwell_space"),
+              (("nwell", "dnwell"), "dnwell_nwell_space"), (("dnwell", "dnwell"), "dnwell_space"))
+    gap = 0
+    for (first, second), rule in spaces:
+        margins = left.margin(first, "right"), right.margin(second, "left")
+        if None not in margins:
+            gap = max(gap, mos.rule(rule) - sum(margins))
+    return gap
+
+
+def _snap_up(value):
+    return -(-value // 5) * 5
+
+
+def join(layout, name, blocks, ports, gap=1.0):
+    """Place blocks left to right with their bottoms level and wire the nets they share.
+
+    Two facing pins of one net that overlap by a track width are bridged
+    on met2. Any other shared net, and any port that no outer side of the
+    row already brings out, gets a met2 track in a channel over the
+    blocks, reached by met3 columns in the gaps beside its pins. Ports
+    come out as labelled met2 pins on the left or right edge.
+    """
+    if isinstance(ports, str):
+        ports = ports.split()
+    ports = list(dict.fromkeys(ports))
+    blocks = list(blocks)
+    if not blocks:
+        raise ValueError("join needs blocks")
+    if layout.has_cell(name):
+        raise ValueError(f"{name} is already drawn in this layout")
+    if len({block.cell.cell_index() for block in blocks}) != len(blocks):
+        raise ValueError("a block appears twice")
+    for block in blocks:
+        if block.cell.layout() is not layout:
+            raise ValueError(f"{block.cell.name} is drawn in another layout")
+    members = [_Member(block) for block in blocks]
+    nets = {}
+    for index, member in enumerate(members):
+        for net in member.pins:
+            nets.setdefault(net, []).append(index)
+    for net in ports:
+        if net not in nets:
+            raise ValueError(f"port {net} is on no block")
+
+    # bridges between facing pins of one net, and the pieces they leave
+    piece = {(index, net): (index, net) for net, indices in nets.items() for index in indices}
+
+    def root(key):
+        while piece[key] != key:
+            key = piece[key]
+        return key
+
+    bridges = []
+    for index in range(1, len(members)):
+        left, right = members[index - 1], members[index]
+        for net, (box, touches) in left.pins.items():
+            if "right" not in touches or net not in right.pins or "left" not in right.pins[net][1]:
+                continue
+            other = right.pins[net][0]
+            low, high = max(box[1], other[1]), min(box[3], other[3])
+            if high - low >= TRACK_WIDTH:
+                bridges.append((index, net, low, high))
+                piece[root((index, net))] = root((index - 1, net))
+    pieces = {}
+    for net, indices in nets.items():
+        for index in indices:
+            pieces.setdefault(net, {}).setdefault(root((index, net)), []).append(index)
+
+    def outer(net, indices):
+        for index in indices:
+            touches = members[index].pins[net][1]
+            if index == 0 and "left" in touches:
+                return index, "left"
+            if index == len(members) - 1 and "right" in touches:
+                return index, "right"
+        return None
+
+    tracked = [net for net in nets
+               if len(pieces[net]) > 1 or (net in ports and outer(net, next(iter(pieces[net].values()))) is None)]
+
+    # one column for each piece of a tracked net, in the gap on the side facing the rest of the net
+    gaps = {index: {"left": [], "right": []} for index in range(len(members) + 1)}
+    columns = []
+    for net in tracked:
+        middle = sum(nets[net]) / len(nets[net])
+        for indices in pieces[net].values():
+            options = [(abs(index + (0.5 if side == "right" else -0.5) - middle), index, side)
+                       for index in indices for side in sorted(members[index].pins[net][1])]
+            _, index, side = min(options)
+            gap_index = index + (side == "right")
+            owner = "left" if side == "right" else "right"
+            gaps[gap_index][owner].append(len(columns))
+            columns.append((net, index, side))
+
+    # gap widths, then the blocks placed from the left
+    pad = _pads()["met3"]
+    pitch = 2 * pad + _nm(router.SPACE["met3"])
+    least = _nm(gap)
+    widths = []
+    for gap_index in range(len(members) + 1):
+        owners = gaps[gap_index]
+        count = len(owners["left"]) + len(owners["right"])
+        first = {"left": 0, "right": 0}
+        if owners["left"]:
+            first["left"] = members[gap_index - 1].reach("right")
+        if owners["right"]:
+            first["right"] = members[gap_index].reach("left")
+        width = 0
+        if count:
+            width = first["left"] + first["right"] + (count - 1) * pitch
+            if gap_index in (0, len(members)):
+                width += pad
+        if 0 < gap_index < len(members):
+            width = max(width, least, _well_gap(members[gap_index - 1], members[gap_index]))
+        widths.append(_snap_up(width))
+    cursor = widths[0]
+    for index, member in enumerate(members):
+        member.x = cursor - member.frame[0]
+        cursor = member.edge("right") + widths[index + 1]
+    total = cursor
+
+    xs = {}
+    for gap_index in range(len(members) + 1):
+        owners = gaps[gap_index]
+        for position, column in enumerate(owners["left"]):
+            start = members[gap_index - 1]
+            xs[column] = start.edge("right") + start.reach("right") + position * pitch
+        for position, column in enumerate(owners["right"]):
+            start = members[gap_index]
+            xs[column] = start.edge("left") - start.reach("left") - position * pitch
+
+    cell = layout.create_cell(name)
+    for member in members:
+        cell.insert(db.CellInstArray(member.block.cell.cell_index(), db.Trans(member.x, 0)))
+
+    def pin_box(index, net):
+        box = members[index].pins[net][0]
+        return box[0] + members[index].x, box[1], box[2] + members[index].x, box[3]
+
+    for index, net, low, high in bridges:
+        router.rect(cell, "met2", _um_box((members[index - 1].edge("right"), low, members[index].edge("left"), high)))
+
+    # channel tracks over the blocks, one line each
+    top = max(member.frame[3] for member in members)
+    tracks = {net: top + (line + 1) * TRACK_PITCH for line, net in enumerate(tracked)}
+    height = top + (len(tracked) + 1) * TRACK_PITCH if tracked else top
+    spans = {}
+    for column, (net, index, side) in enumerate(columns):
+        x = xs[column]
+        box = pin_box(index, net)
+        y = (box[1] + box[3]) // 2
+        y -= y % 5
+        stub = (min(box[2], x), box[1], max(box[0], x), box[3]) if side == "right" else \
+            (min(x, box[0]), box[1], max(x, box[0]), box[3])
+        router.rect(cell, "met2", _um_box(stub))
+        router.stack(cell, "met2", "met3", _landing(x, y))
+        router.wire(cell, "met3", (x / 1000, y / 1000), (x / 1000, tracks[net] / 1000), router.WIDTH["met3"])
+        router.stack(cell, "met2", "met3", _landing(x, tracks[net]))
+        spans.setdefault(net, []).append(x)
+
+    # ports out to the nearer edge, on a track or on an outer pin carried across the outer gap
+    pins = {}
+    half = TRACK_WIDTH // 2
+    for net in tracked:
+        low, high = min(spans[net]), max(spans[net])
+        y = tracks[net]
+        if net in ports:
+            if low <= total - high:
+                low = half
+                pins[net] = (0, y - half, PIN_LENGTH, y + half)
+            else:
+                high = total - half
+                pins[net] = (total - PIN_LENGTH, y - half, total, y + half)
+        router.wire(cell, "met2", (low / 1000, y / 1000), (high / 1000, y / 1000), TRACK_WIDTH / 1000)
+    for net in ports:
+        if net in pins:
+            continue
+        index, side = outer(net, nets[net])
+        box = pin_box(index, net)
+        if side == "left":
+            pins[net] = (0, box[1], max(box[0], PIN_LENGTH), box[3])
+        else:
+            pins[net] = (min(box[2], total - PIN_LENGTH), box[1], total, box[3])
+        router.rect(cell, "met2", _um_box(pins[net]))
+
+    joined_ports = {}
+    for net in ports:
+        box = _um_box(pins[net])
+        joined_ports[net] = Port(net, "met2", box)
+        tech.label(cell, "met2", net, box.center().x, box.center().y)
+
+    # every shared net and port traced through the blocks
+    traced = {}
+    for net, indices in nets.items():
+        if len(indices) > 1 or net in ports:
+            traced[net] = [Port(f"{members[index].block.cell.name}.{net}", "met2", _um_box(pin_box(index, net)))
+                           for index in indices]
+    for net, port in joined_ports.items():
+        traced[net].append(port)
+    router.check(cell, traced)
+    return tech.Block(cell, joined_ports)

@@ -1,0 +1,215 @@
+"""negpump_phases: the four phases of the core from CLK, with the enable synchroniser, the phase
+delay buffer, the power-on reset and the plate and shifter drivers.
+
+Every device comes from the gate builders below, which are also drawn and checked on their own as
+the project's logic cells (GATES). CLK high is the A half period (MNA and MPB on, TA low) and CLK
+low the B half period. The circuit is the schematic of the phase study (benches/study/phases),
+written here as a flat list of devices so that the netlist writer and the layout share it.
+"""
+
+from kulpumpsizer.layout.rows import Device
+
+PORTS = ("VDD", "VSS", "CLK", "EN", "TA", "TB", "SPA", "SPB", "SNA", "SNB", "KEEP", "VSR")
+
+# logic devices: width, length in um
+LOGIC_W = 0.42
+LOGIC_L = 0.18
+# delay step: slow stage limiter, its gate load, square stage limiter
+SLOW = (0.42, 1.0)
+LOAD = (0.42, 0.5)
+SQUARE = (0.84, 0.5)
+# delay bias: stack of long pfets into an nfet diode, mirrored into a pfet diode
+BIAS_STACK = 2
+BIAS_STACK_SIZE = (0.42, 16.0)
+BIAS_MIRROR_SIZE = (0.42, 8.0)
+# drivers: (nfet W, pfet W) of each stage, all at L 0.3 um
+DRIVER_L = 0.3
+PLATE_STAGES = ((1.0, 2.0), (2.0, 4.0), (10.0, 20.0))
+SHIFTER_STAGES = ((0.42, 0.84), (1.0, 2.0))
+
+
+class PhasesError(ValueError):
+    """A phase generator that can't be built."""
+
+
+class _Circuit:
+    """Collects devices; every builder names its devices and inner nets under a prefix."""
+
+    def __init__(self):
+        self.devices = []
+
+    def mos(self, name, kind, w, l, drain, gate, source):
+        fingers = max(1, round(w / 5.0)) if w > 5.0 else 1
+        self.devices.append(Device(name, kind, round(w, 4), l, fingers, drain, gate, source))
+
+    def inverter(self, prefix, a, out, w=LOGIC_W, l=LOGIC_L):
+        self.mos(f"{prefix}_N", "nfet", w, l, out, a, "VSS")
+        self.mos(f"{prefix}_P", "pfet", w, l, out, a, "VDD")
+
+    def nand(self, prefix, a, b, out):
+        self.mos(f"{prefix}_PA", "pfet", LOGIC_W, LOGIC_L, out, a, "VDD")
+        self.mos(f"{prefix}_PB", "pfet", LOGIC_W, LOGIC_L, out, b, "VDD")
+        self.mos(f"{prefix}_NA", "nfet", LOGIC_W, LOGIC_L, out, a, f"{prefix}_S")
+        self.mos(f"{prefix}_NB", "nfet", LOGIC_W, LOGIC_L, f"{prefix}_S", b, "VSS")
+
+    def nor(self, prefix, a, b, out):
+        self.mos(f"{prefix}_PA", "pfet", LOGIC_W, LOGIC_L, f"{prefix}_S", a, "VDD")
+        self.mos(f"{prefix}_PB", "pfet", LOGIC_W, LOGIC_L, out, b, f"{prefix}_S")
+        self.mos(f"{prefix}_NA", "nfet", LOGIC_W, LOGIC_L, out, a, "VSS")
+        self.mos(f"{prefix}_NB", "nfet", LOGIC_W, LOGIC_L, out, b, "VSS")
+
+    def transmission(self, prefix, a, b, on, off):
+        """Conducts while on is high and off is low."""
+        self.mos(f"{prefix}_N", "nfet", LOGIC_W, LOGIC_L, a, on, b)
+        self.mos(f"{prefix}_P", "pfet", LOGIC_W, LOGIC_L, a, off, b)
+
+    def register(self, prefix, d, clock, reset, resetb, q, qb):
+        """Master-slave register: takes d on the rising edge of clock, reset high clears q.
+
+        The master is cleared through a NAND on resetb, so q stays low when reset falls while
+        clock is high.
+        """
+        net = lambda name: f"{prefix}_{name}"  # noqa: E731
+        self.inverter(net("CKB"), clock, net("CLOCK_B"))
+        self.inverter(net("CKI"), net("CLOCK_B"), net("CLOCK_I"))
+        # master, open while clock is low
+        self.transmission(net("MIN"), d, net("MASTER"), net("CLOCK_B"), net("CLOCK_I"))
+        self.nand(net("MNAND"), net("MASTER"), resetb, net("MASTER_B"))
+        self.inverter(net("MBACK"), net("MASTER_B"), net("MASTER_F"))
+        self.transmission(net("MHOLD"), net("MASTER_F"), net("MASTER"), net("CLOCK_I"), net("CLOCK_B"))
+        # slave, open while clock is high
+        self.transmission(net("SIN"), net("MASTER_B"), net("SLAVE"), net("CLOCK_I"), net("CLOCK_B"))
+        self.nor(net("SNOR"), net("SLAVE"), reset, q)
+        self.inverter(net("SBACK"), q, qb)
+        self.transmission(net("SHOLD"), qb, net("SLAVE"), net("CLOCK_B"), net("CLOCK_I"))
+
+    def limited_inverter(self, prefix, a, out, size):
+        """Inverter whose pull-up and pull-down currents are set by VBP and VBN."""
+        w, l = size
+        self.mos(f"{prefix}_PL", "pfet", w, l, f"{prefix}_HIGH", "VBP", "VDD")
+        self.mos(f"{prefix}_PS", "pfet", LOGIC_W, LOGIC_L, out, a, f"{prefix}_HIGH")
+        self.mos(f"{prefix}_NS", "nfet", LOGIC_W, LOGIC_L, out, a, f"{prefix}_LOW")
+        self.mos(f"{prefix}_NL", "nfet", w, l, f"{prefix}_LOW", "VBN", "VSS")
+
+    def delay(self, prefix, a, out):
+        """One delay step: a slow stage on a gate load and a stronger stage that squares its edge."""
+        slow = f"{prefix}_SLOW"
+        self.limited_inverter(f"{prefix}_SL", a, slow, SLOW)
+        self.mos(f"{prefix}_LOAD", "nfet", *LOAD, "VSS", slow, "VSS")
+        self.limited_inverter(f"{prefix}_SQ", slow, out, SQUARE)
+
+    def bias(self, prefix):
+        """Bias of the delay steps: VBN from a long pfet stack into an nfet diode, VBP mirrored."""
+        top = "VDD"
+        for index in range(1, BIAS_STACK + 1):
+            bottom = "VBN" if index == BIAS_STACK else f"{prefix}_S{index}"
+            self.mos(f"{prefix}_S{index}", "pfet", *BIAS_STACK_SIZE, top, "VSS", bottom)
+            top = bottom
+        self.mos(f"{prefix}_ND", "nfet", *BIAS_MIRROR_SIZE, "VBN", "VBN", "VSS")
+        self.mos(f"{prefix}_NM", "nfet", *BIAS_MIRROR_SIZE, "VBP", "VBN", "VSS")
+        self.mos(f"{prefix}_PD", "pfet", *BIAS_MIRROR_SIZE, "VBP", "VBP", "VDD")
+
+    def power_on_reset(self, prefix, reset, resetb):
+        """RESET stays high until HOLD, charged from the delay bias, passes the sense inverter."""
+        hold = f"{prefix}_HOLD"
+        self.mos(f"{prefix}_CHARGE", "pfet", 0.42, 8.0, hold, "VBP", "VDD")
+        self.mos(f"{prefix}_CAP", "nfet", 4.0, 4.0, "VSS", hold, "VSS")
+        self.mos(f"{prefix}_SENSEP", "pfet", 0.42, 1.0, reset, hold, "VDD")
+        self.mos(f"{prefix}_SENSEN", "nfet", 0.42, 1.0, reset, hold, "VSS")
+        self.mos(f"{prefix}_FEEDBACK", "pfet", 0.42, 0.5, hold, reset, "VDD")
+        self.inverter(f"{prefix}_OUT", reset, resetb)
+
+    def driver(self, prefix, a, out, stages, low="VSS"):
+        """Tapered inverter chain at L 0.3 um; the last nfet's source is on low."""
+        node = a
+        for index, (wn, wp) in enumerate(stages, start=1):
+            last = index == len(stages)
+            target = out if last else f"{prefix}_{index}"
+            self.mos(f"{prefix}_N{index}", "nfet", wn, DRIVER_L, target, node, low if last else "VSS")
+            self.mos(f"{prefix}_P{index}", "pfet", wp, DRIVER_L, target, node, "VDD")
+            node = target
+
+
+def circuit():
+    """Every device of negpump_phases, for the netlist writer and the layout alike."""
+    c = _Circuit()
+    c.power_on_reset("POR", "RESET", "RESETB")
+    c.bias("BIAS")
+
+    # clock phases
+    c.inverter("CLKB", "CLK", "CLOCK_B")
+    c.inverter("CLKI", "CLOCK_B", "CLOCK_I")
+
+    # enable synchroniser and phase register; run_a changes on the falling clock edge and run_b
+    # on the rising edge, each while its own gate input is low
+    c.register("SYNC1", "EN", "CLOCK_I", "RESET", "RESETB", "SYNC_1", "SYNC_1B")
+    c.register("SYNC2", "SYNC_1", "CLOCK_I", "RESET", "RESETB", "ENABLE", "ENABLE_B")
+    c.register("RUNA", "ENABLE", "CLOCK_B", "RESET", "RESETB", "RUN_A", "RUN_AB")
+    c.register("RUNB", "RUN_A", "CLOCK_I", "RESET", "RESETB", "RUN_B", "RUN_BB")
+    c.nand("HALFAN", "RUN_A", "CLOCK_I", "HALF_A_N")
+    c.inverter("HALFA", "HALF_A_N", "HALF_A")
+    c.nand("HALFBN", "RUN_B", "CLOCK_B", "HALF_B_N")
+    c.inverter("HALFB", "HALF_B_N", "HALF_B")
+
+    # ring request
+    c.nor("KEEP1", "SYNC_1", "ENABLE", "KEEP_1")
+    c.nor("KEEP2", "RUN_A", "RUN_B", "KEEP_2")
+    c.nand("KEEPO", "KEEP_1", "KEEP_2", "KEEP")
+
+    # phase delay buffer
+    c.delay("DLYA1", "HALF_A", "LATE_A")
+    c.delay("DLYA2", "LATE_A", "LATER_A")
+    c.delay("DLYB1", "HALF_B", "LATE_B")
+    c.delay("DLYB2", "LATE_B", "LATER_B")
+
+    # switch phases P4 and P3
+    c.nand("P4N", "HALF_A", "LATER_A", "P4_N")
+    c.inverter("P4", "P4_N", "P4")
+    c.nand("P3N", "HALF_B", "LATER_B", "P3_N")
+    c.inverter("P3", "P3_N", "P3")
+
+    # plate phases, both plates low during reset
+    c.inverter("LATEAN", "LATE_A", "LATE_AN")
+    c.nand("PLATEA", "LATE_AN", "RESETB", "PLATE_A")
+    c.inverter("LATEBN", "LATE_B", "LATE_BN")
+    c.nand("PLATEB", "LATE_BN", "RESETB", "PLATE_B")
+
+    # drivers: the plate follows the inverse of its phase, between VDD and VSR
+    c.driver("DTA", "PLATE_A", "TA", PLATE_STAGES, low="VSR")
+    c.driver("DTB", "PLATE_B", "TB", PLATE_STAGES, low="VSR")
+    c.driver("DSPA", "P3_N", "SPA", SHIFTER_STAGES)
+    c.driver("DSNB", "P3", "SNB", SHIFTER_STAGES)
+    c.driver("DSPB", "P4_N", "SPB", SHIFTER_STAGES)
+    c.driver("DSNA", "P4", "SNA", SHIFTER_STAGES)
+    return c.devices
+
+
+# long-channel bias and reset devices would push one row far ahead of the other, which stretches
+# every net of the logic placed after them, so they go to the right end of the cell
+PLACED_LAST = ("BIAS_", "POR_")
+
+
+def placement(devices):
+    """Device names in the order the layout places them."""
+    late = [device.name for device in devices if device.name.startswith(PLACED_LAST)]
+    return [device.name for device in devices if device.name not in late] + late
+
+
+def _gate(build, ports):
+    def devices():
+        c = _Circuit()
+        build(c)
+        return c.devices
+    return ports, devices
+
+
+# the project's logic cells, drawn and checked on their own from the same builders
+GATES = {
+    "phases_inverter": _gate(lambda c: c.inverter("X", "A", "Y"), ("A", "Y", "VDD", "VSS")),
+    "phases_nand": _gate(lambda c: c.nand("X", "A", "B", "Y"), ("A", "B", "Y", "VDD", "VSS")),
+    "phases_nor": _gate(lambda c: c.nor("X", "A", "B", "Y"), ("A", "B", "Y", "VDD", "VSS")),
+    "phases_register": _gate(lambda c: c.register("X", "D", "CLOCK", "RESET", "RESETB", "Q", "QB"),
+                             ("D", "CLOCK", "RESET", "RESETB", "Q", "QB", "VDD", "VSS")),
+    "phases_limited_inverter": _gate(lambda c: c.limited_inverter("X", "A", "Y", SLOW),
+                                     ("A", "Y", "VBP", "VBN", "VDD", "VSS")),
+}
