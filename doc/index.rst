@@ -9,6 +9,7 @@ product is negpump, a -1X negative-rail pump for 1.8 V supplies.
 
    negpump_core
    oscillator
+   phases
    model
    design_review
    runs

@@ -109,3 +109,144 @@ Layout
 The cell is drawn by the row generator (kulpumpsizer/layout/rows.py). It uses met1 to met3, so
 it can't sit under the output capacitor, whose bottom plate is met3. The top cell will place it
 beside the capacitor arrays.
+
+Results
+-------
+
+The figures come from the phases bench (benches/phases.sp, run by ``signoff sim
+signoff/negpump.toml phases`` on commit 5d90c21). The bench clocks the extracted negpump_phases
+from the extracted negpump_osc, so each corner runs at the oscillator's own frequency, and drives
+the extracted negpump_core with 40 pF and 10 uA on VNEG. VSR is tied to VSS. EN rises 50 ns
+after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 6 us. The gaps are taken
+over the last eight periods, as the four-phase timing of the plan defines them, by
+``kulpumpsizer.measure.gaps``. A plate edge runs from its 10% to its 90% point, and ringing that
+returns to the band it left is no edge.
+
+.. list-table:: Least gaps over both starting levels (ns)
+   :header-rows: 1
+
+   * - corner
+     - clock (MHz)
+     - switch off to other switch on
+     - switch off to plate 10%
+     - plate 90% to switch on
+     - least gap
+   * - tt
+     - 3.52
+     - 17.44
+     - 6.96
+     - 5.94
+     - 5.94
+   * - ss_cold
+     - 2.35
+     - 40.33
+     - 19.41
+     - 9.84
+     - 9.84
+   * - ss_hot
+     - 2.84
+     - 26.45
+     - 12.19
+     - 8.65
+     - 8.65
+   * - ff_cold
+     - 4.24
+     - 11.66
+     - 4.67
+     - 3.88
+     - 3.88
+   * - ff_hot
+     - 4.32
+     - 10.87
+     - 4.18
+     - 3.43
+     - 3.43
+
+The least gap is always a plate's 90% point to its pfet turning on (TA risen to MPA on), and it
+is 3.4 ns or more at every corner, against the 2 ns that the buffer is sized for and the row's
+1 ns. VNEG reaches -1.71 V at tt, -1.48 V at ss_cold and -1.89 V at ff_hot by the end of the
+runs.
+
+The window matters while VNEG still moves. A trial with 4.5 us runs and the last six periods
+gave 0.17 ns at ss_cold from 0 V, where the window starts about four periods after the enable.
+There NA or NB passes VSS or VNEG by more than 0.3 V at the end of a plate edge, and a switch
+whose gate rests at its off level conducts by the definition, as the phase study found. The
+bench therefore keeps 6 us and eight periods, which ends near steady state at every corner.
+
+Hand calculation of the delay step
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A delay step takes t = C_slow (VDD / 2) / I_slow + C_square (VDD / 2) / I_square, with the
+slow stage's pull-down and the square stage's pull-up for a rising request and the other two
+for a falling one. The currents are those of benches/study/phases/step_currents.py, with the
+stage output held at VDD / 2. C_slow is 14.8 fF, the 2.9 fF of devices of the phase study and
+11.9 fF of extracted wiring (mean of the four slow nodes), and C_square is 22 fF, 2.0 fF of
+devices and 20 fF of wiring (mean of LATE_A, LATER_A, LATE_B and LATER_B).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_slow down / up (nA)
+     - I_square down / up (nA)
+     - step, rising / falling request (ns)
+     - two steps and a 2 ns plate edge (ns)
+     - simulated switch to switch (ns)
+   * - tt
+     - 2301 / 2898
+     - 5564 / 9820
+     - 7.8 / 8.2
+     - 18.0
+     - 17.4
+   * - ss_cold
+     - 1203 / 1306
+     - 2442 / 4144
+     - 14.3 / 16.5
+     - 32.8
+     - 40.3
+   * - ff_hot
+     - 3614 / 4694
+     - 9149 / 16204
+     - 5.3 / 5.4
+     - 12.7
+     - 10.9
+
+The switch-to-switch gap is two steps and one plate edge, and the hand figure lies within 19% of
+the simulated one (18.0 against 17.4 ns at tt, 32.8 against 40.3 ns at ss_cold, 12.7 against
+10.9 ns at ff_hot). The least gap is one step less the plate driver's delay to its 90% point,
+which the hand calculation does not hold.
+
+The wiring of the row layout is four to eight times the devices' own capacitance on these
+nodes, so the bias stack was cut from nine pfets of the study to two. With nine, one step took
+about 55 ns at tt and the switches were on for about 20 ns of each 142 ns half period.
+
+Supply current
+^^^^^^^^^^^^^^
+
+The cell draws 23.3 uA at tt, 17.5 to 18.3 uA at ss_cold and 30.5 uA at ff_hot over the second
+half of the runs. Most of it is the charge of the plates, that is the pump's input current, and
+the bench does not split off the logic. The oscillator draws 2.37 uA at tt and 4.15 uA at
+ff_hot.
+
+Forward bias
+^^^^^^^^^^^^
+
+The bench also prints forward_max_v, the largest forward bias of any core junction as the core's
+manual page lists them. It is 1.01 to 1.36 V at every corner, on the first plate edges after the
+enable, because the plates swing fully from the first edge with VSR on VSS. After 3 us it is
+0.25 V at tt and 0.28 V at ss_cold, the undershoot of NA below VNEG in the dead time before MNA
+turns on. The row on this figure comes with the soft-start tracker.
+
+Open points
+-----------
+
+- The soft-start tracker is not in the cell. A new offset reference that keeps to two well
+  islands is in benches/study/softstart.
+- NA and NB rest at -0.81 V in the idle operating point with VNEG at -1.5 V (tt), so the first
+  fall of TA after a re-enable takes NA 1 V below VNEG. The enable sequence or the idle level of
+  NA and NB must change.
+- SNA and SNB stay at VSS while idle (finding S2).
+- No bench checks EN at a half-period boundary, an EN pulse that spans no clock edge, the
+  disable, or the power-on reset on the extracted cell.
+- The cell is 352 by 28 um (9,995 um2) and uses met3, so it can't go under the output
+  capacitor.

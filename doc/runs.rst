@@ -34,6 +34,13 @@ while other simulations shared the machine.
      - 2.6 to 3.3 s (three runs)
      - 2.3 to 2.5 s (two runs)
 
+The phases bench (ten runs of the extracted negpump_osc, negpump_phases and negpump_core, 6 us
+each) took 3 min 46 s on 8 cores and 18 min 48 s of processor time, with other simulations on
+the machine. ``signoff run signoff/negpump.toml --only faults`` with ring_via_open and
+no_delay_buffer took 10 min 52 s on 8 cores and 40 min 35 s of processor time, most of it the
+ten runs of the phases bench on the faulty copy. The clean-clone figures of .ci/run are in the
+table above.
+
 The extracted core holds 58 cap_mim_m3_1 devices (28 flying units, 4 coupling capacitors and
 26 shorted dummy pieces) and 24 MOS fingers. The core is extracted with resistance
 (``parasitics = "rc"``), as the plan asks of every cell with MOS devices, which gives about
