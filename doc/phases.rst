@@ -246,6 +246,8 @@ Open points
   fall of TA after a re-enable takes NA 1 V below VNEG. The enable sequence or the idle level of
   NA and NB must change.
 - SNA and SNB stay at VSS while idle (finding S2).
+- The load allowed on VNEG while EN is low is not settled, so no limit is given here. A load
+  that pushes current into VNEG drives it above VSS once the pump stops.
 - No bench checks EN at a half-period boundary, an EN pulse that spans no clock edge, the
   disable, or the power-on reset on the extracted cell.
 - The cell is 352 by 28 um (9,995 um2) and uses met3, so it can't go under the output

@@ -600,11 +600,7 @@ def _draw(layout, name, slots, plan, width, ports, sides, island):
         router.wire(cell, "met3", (x / 1000, low / 1000), (x / 1000, high / 1000), router.WIDTH["met3"])
         pins[island[0]] = (0, bands["supply"][0], width, height)
 
-    block_ports = {}
-    for net in ports:
-        box = _um_box(pins[net])
-        block_ports[net] = Port(net, "met2", box)
-        tech.label(cell, "met2", net, box.center().x, box.center().y)
+    block_ports = _pins(cell, ports, pins)
 
     # every net, pins included, traced on the drawn metal
     traced = {}
@@ -851,11 +847,7 @@ def join(layout, name, blocks, ports, gap=1.0):
             pins[net] = (min(box[2], total - PIN_LENGTH), box[1], total, box[3])
         router.rect(cell, "met2", _um_box(pins[net]))
 
-    joined_ports = {}
-    for net in ports:
-        box = _um_box(pins[net])
-        joined_ports[net] = Port(net, "met2", box)
-        tech.label(cell, "met2", net, box.center().x, box.center().y)
+    joined_ports = _pins(cell, ports, pins)
 
     # every shared net and port traced through the blocks
     traced = {}
@@ -867,3 +859,13 @@ def join(layout, name, blocks, ports, gap=1.0):
         traced[net].append(port)
     router.check(cell, traced)
     return tech.Block(cell, joined_ports)
+
+
+def _pins(cell, ports, pins):
+    """Labelled met2 pins of the ports, from their boxes in nm."""
+    found = {}
+    for net in ports:
+        box = _um_box(pins[net])
+        found[net] = Port(net, "met2", box)
+        tech.label(cell, "met2", net, box.center().x, box.center().y)
+    return found

@@ -1,6 +1,6 @@
 # kulpumpsizer
 
-kulpumpsizer sizes, netlists and draws on-chip cross-coupled charge pumps on the SKY130 kit. Its first product is `negpump`, a -1X negative-rail pump for 1.8 V supplies built from nfet_01v8 in deep n-well, pfet_01v8 and cap_mim_m3_1. This release sizes the macro and draws two of its cells: the pump core, `negpump_core` (the two flying capacitors as one common-centroid MIM array, the four switches, and the gate shifters with their clamp pairs), and the ring oscillator, `negpump_osc`.
+kulpumpsizer sizes, netlists and draws on-chip cross-coupled charge pumps on the SKY130 kit. Its first product is `negpump`, a -1X negative-rail pump for 1.8 V supplies built from nfet_01v8 in deep n-well, pfet_01v8 and cap_mim_m3_1. This release sizes the macro and draws three of its cells: the pump core, `negpump_core` (the two flying capacitors as one common-centroid MIM array, the four switches, and the gate shifters with their clamp pairs), the ring oscillator, `negpump_osc`, and the four-phase generator, `negpump_phases`, with the logic cells it is built from. The soft-start tracker of the phase generator and the top cell are not built yet.
 
 ## Setup and test
 
@@ -19,6 +19,7 @@ On a fresh machine, from the repository's root:
 | `python3 -m kulpumpsizer netlist`, `layout` | the cell netlists and layouts from the design |
 | `python3 -m kulpumpsizer plates NETLIST` | the flying plates' couplings of an extracted core against their bounds |
 | `python3 -m kulpumpsizer bench osc`, `bench fit` | the oscillator's bench at each corner and the core's fit bench at tt, run by signoff |
+| `benches/phases.sp` with `bench phases_post` | the phase generator on the extracted core, clocked by the oscillator, and its gap measurement, run by signoff |
 
 `make sized` refreshes the committed device table and design, `make plots` the manual's plot, and `make crossings` runs the oscillator's bench at the crossings of the ranges outside CI (`signoff/crossings.toml`). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
