@@ -1,0 +1,31 @@
+* plate-rail tracker after a short, VNEG from -VDD to 0 V in 3 ns, plate driver with 18 pF on the rail
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../../benches/study/softstart/tracker2.spice
+.temp 27
+
+.param vdd = 1.8
+.param start = {-vdd}
+.param edge = 3n
+.param t_step = 1u
+.param t_stop = 3u
+.param phase = 0
+.csparam finish = {t_stop}
+
+vdd vdd 0 {vdd}
+vsupply vdd_tracker vdd 0
+vneg vneg 0 pwl(0 {start} {t_step} {start} {t_step + edge} 0)
+xtracker vdd_tracker 0 vneg vsr hold tracker
+
+* phase 0 leaves the plate at VDD, phase VDD pulls it down to the rail
+vin in 0 {phase}
+xdriver vdd 0 vsr hold in plate plate_driver
+cplate plate 0 18p
+
+.options klu
+
+.control
+set num_threads=1
+tran 2n $&finish
+write step.raw
+.endc
+.end

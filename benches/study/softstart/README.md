@@ -134,3 +134,170 @@ The stress on xspeed_preset comes from the edge of run when hold is released, an
   n-well is not in the models and would shift ref.
 - The idle rule of review row S2, which takes the low level of the SNA and SNB drivers from
   this rail, has not been run with the tracker.
+
+## Offset reference without a divider
+
+reference_probe.sp checks a replacement for the divider that fits the well rules. A plain
+stack from VDD to VSS (nfet diode 4 / 1 um on top, pfet 0.42 / 8 um below with its gate on VSS)
+carries the reference current. The same pair, in the opposite order, hangs from VNEG. The pfet
+sits in an n-well on VSR and the nfet in the p-well on VNEG, so neither copy has body bias. The
+offset is the sum of the two body-effect shifts of the plain stack. The nfet of the VNEG copy is
+0.5 um wide, which trims the offset down from about 0.32 V. The copy is fed by an ideal current
+mirror in the probe.
+
+| corner | offset (V) | VDD current of the probe, stack and copy (nA) |
+| --- | --- | --- |
+| tt | 0.239 | 69 |
+| ss_cold | 0.241 | 1.5 |
+| ss_hot | 0.200 | 72 |
+| ff_cold | 0.269 | 73 |
+| ff_hot | 0.226 | 512 |
+
+Equal device sizes in both copies give 0.31 to 0.34 V, and this spread is almost flat with
+temperature. The narrow nfet lifts the VNEG copy by about n Ut ln 8, so the offset falls with temperature and sits at
+the lower limit at ss_hot. The stack is built into tracker2.spice, described below.
+
+## Tracker with the body-effect reference
+
+tracker2.spice contains subcircuit `tracker`, which uses the reference stack above and keeps to
+the well rules, and subcircuit `plate_driver`, the plate driver that takes its low level from
+VSR. Both are built from sky130_fd_pr__nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. Every nfet
+has its body on VSS and every pfet on VDD, except for two islands: the p-well on VNEG (in a
+deep n-well on VDD) holds xsense_n and xsink_tail, and the n-well on VSR holds xsense_p,
+xsink_diode, xsink and xclamp.
+
+| port | type | description |
+| --- | --- | --- |
+| VDD | supply | also biases the deep n-well |
+| VSS | ground | substrate |
+| VNEG | input | pump output |
+| VSR | output | plate-driver low rail, VDD - A |
+| HOLD | output | high while the rail is clamped at VSS |
+
+| port of plate_driver | type | description |
+| --- | --- | --- |
+| VDD, VSS | supply | |
+| VSR | input | low level of the plate |
+| HOLD | input | high connects the low plate to VSS as well |
+| IN | input | high pulls the plate low |
+| PLATE | output | plate of the flying capacitor |
+
+### Operation
+
+The plain stack xref_top and xref_p sets the reference current I, which is mirrored to pbias.
+The stack xsense_p and xsense_n hangs from VSR to VNEG, so VSR - VNEG is one pfet and one nfet
+without body bias at the current the stack carries. With the stack at I this is VDD less the
+sum of the two body-effect shifts of the plain stack, which is the offset. The nfet is
+0.5 / 4 um, which sets the offset inside 0.20 to 0.28 V at all five corners. The probe's value
+of 0.5 / 1 um gave 0.24 to 0.31 V with a mirrored rather than ideal feed.
+
+The rail is fed from pbias and loaded only by branches whose currents are ratios of the stack
+current. xsink_tail carries 2 times the stack current into the pfet diode xsink_diode (20
+units), whose gate drives xsink (80 units) and xclamp (20 units). The feed (xkeep_stack, xkeep
+and xfeed) supplies 1 + 2 + 2 + 8 units, so in steady state the stack carries I whatever the
+absolute current. Under load the rail rises until the stack, and with it the sink, carries the
+extra current.
+
+xcap_rail couples VSR to VNEG in the ratio of the settled rail swing to VDD (about 0.87), and
+xcap_gate, xcap_gate_rail and xcap_sink move the internal nodes with it. A fast rise of VNEG
+therefore lands the rail near its final level within the rise, and the current mirrors only
+correct the remainder.
+
+The rail cannot follow the law below VSS. Once the stack pulls it under VSS, xclamp conducts
+from VSS and holds it within a few millivolts. The detector xdetect compares VSR with
+Vgs(I) - Vgs(I/2) and pulls flag low, which lets clamped rise and sets HOLD. HOLD turns off
+xfeed, which drops the rail further and latches the state. HOLD is released by xrelease, whose
+gate is coupled to VNEG through xcap_kick, so a fast rise of VNEG such as the 3 ns step
+clears it. A slow rise releases it through the detector.
+
+In the plate driver the last stage has xplate_p to VDD and xplate_n to VSR. xplate_hold pulls
+the plate to VSS when both stage2 and HOLD are high. Its gate inverter is supplied from HOLD,
+so no node floats between two off transistors.
+
+| group | devices | W / L (um) |
+| --- | --- | --- |
+| reference | xref_top, xref_p, xbias_n | 4 / 1, 0.42 / 8, 1 / 4 |
+| mirror | xmirror_n, xmirror_p | 1 / 4, 1.67 / 4 |
+| feed | xkeep_stack, xkeep, xfeed, xfeed_switch | 1 / 4, 1 / 4 x4, 1 / 4 x8, 10 / 0.15 |
+| stack | xsense_p (body VSR), xsense_n (body VNEG) | 0.42 / 8, 0.5 / 4 |
+| sink | xsink_tail (body VNEG), xsink_diode, xsink, xclamp (body VSR) | 0.5 / 4 x2, 1 / 1 x20, x80, x20 |
+| detector | xdetect_feed, xdetect_bias, xdetect, xflag_load | 1 / 4, 1 / 4, 1 / 4 x2, 1 / 4 |
+| hold | xhold_load, xhold_sense, xhold_inv_n and _p, xhold_out_n and _p | 1 / 4, 1 / 0.15, 0.42 and 0.84 / 2, 1 and 2 / 0.15 |
+| release | xkick_reset, xrelease | 0.5 / 10, 4 / 0.15 |
+| MIM (um) | xcap_rail, xcap_trim, xcap_sink, xcap_gate, xcap_gate_rail | 30 x 30, 10 x 13, 18 x 18, 10 x 10, 10 x 10 |
+| MIM (um) | xcap_flag, xcap_hold, xcap_hold_b, xcap_kick, xcap_kick_load | 7 x 7, 10 x 10, 7 x 7, 8 x 8, 6 x 6 |
+| plate driver | stage1, stage2, xplate_n / xplate_p | 1 / 2, 2 / 4, 10 / 20 (nfet / pfet W, L 0.3) |
+| plate driver | xplate_hold, xgate_n / xgate_p, xenable, xgate_off | 10, 2 / 4, 0.42 / 0.84, 0.42 (W, L 0.3) |
+
+### Testbenches
+
+run_tracker2.py runs the three decks at the five corners, at most three at a time, each in its
+own folder under build/softstart (for example build/softstart/t2_step_tt), and prints the
+figures below. The stress and forward figures are computed from the saved waveforms of every
+MOS in both subcircuits. The n-well on VSR counts as forward when VSR is below VSS, and the
+p-well on VNEG when VNEG is above VDD.
+
+| deck | settings | checks |
+| --- | --- | --- |
+| tracker2_static.sp | sweep_start, sweep_end | DC sweep of VNEG from +0.1 V to -VDD, no load: offset, law error, HOLD, supply |
+| tracker2_step.sp | start, phase | VNEG from -VDD to 0 V in 3 ns, plate driver on the rail with 18 pF, plate held at VDD (phase 0) or low (phase VDD) |
+| tracker2_ripple.sp | vneg | plate driver switching 18 pF at 3.5 MHz, VNEG held at 0, -0.8 and -1.8 V, 20 periods |
+
+### Results
+
+The offset is VDD - VSR at VNEG = 0. The law error is taken against the law with the corner's
+own offset. Settling runs from the start of the rise until VSR stays within 0.05 V of the
+static value at VNEG = 0, over the 2 us that follow. The ripple is peak to peak and the mean
+error is the mean of VSR against its unloaded value, both over the last two periods. Stress
+and forward bias cover the static sweep, the step with the plate at VDD and the three ripple
+runs.
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| offset | 0.239 V | 0.235 V | 0.205 V | 0.262 V | 0.274 V |
+| VSR above the law, most | 0.037 V | 0.016 V | 0.043 V | 0.032 V | 0.054 V |
+| VSR below the law, most | 0.039 V | 0.018 V | 0.048 V | 0.033 V | 0.083 V |
+| VNEG at which the law reaches VSS | -1.56 V | -1.38 V | -1.44 V | -1.69 V | -1.73 V |
+| VNEG at which HOLD rises | -1.50 V | -1.35 V | -1.34 V | -1.64 V | -1.56 V |
+| step, settling, plate at VDD | 3 ns | 3 ns | 3 ns | 3 ns | 3 ns |
+| step, HOLD released | 15 ns | 38 ns | 22 ns | 11 ns | 12 ns |
+| ripple, VNEG = 0 | 2.1 mV | 1.7 mV | 1.8 mV | 2.5 mV | 3.2 mV |
+| ripple, VNEG = -0.8 V | 69 mV | 16 mV | 67 mV | 73 mV | 116 mV |
+| mean error, VNEG = -0.8 V | +0.247 V | +0.269 V | +0.288 V | +0.214 V | +0.280 V |
+| plate low level, VNEG = -0.8 V | 1.78 V | 1.62 V | 1.60 V | 1.92 V | 1.90 V |
+| ripple, VNEG = -1.8 V (held) | 0.83 V | 0.69 V | 0.71 V | 0.94 V | 0.93 V |
+| mean VSR, VNEG = -1.8 V (held) | 0.033 V | 0.026 V | 0.034 V | 0.039 V | 0.050 V |
+| supply, held (VNEG = -VDD) | 0.29 uA | 0.008 uA | 0.29 uA | 0.33 uA | 1.9 uA |
+| supply, tracking at VNEG = 0 | 0.54 uA | 0.014 uA | 0.54 uA | 0.61 uA | 3.7 uA |
+| largest terminal pair | 1.85 V (xgate_n) | 1.72 V (xgate_p) | 1.67 V (xplate_hold) | 2.03 V (xstage1_n) | 2.01 V (xstage1_p) |
+| largest forward bias | 0.048 V (xgate_p) | 0.100 V (xgate_n) | 0.044 V (xgate_n) | 0.076 V (xstage1_n) | 0.056 V (xstage1_p) |
+
+Inside the tracker the largest terminal pair is 2.00 V (xhold_inv_p, step at ff_hot) and the
+largest forward bias 0.051 V. The MIM capacitors are not part of the stress check. The largest
+voltage across one of them is 2.73 V on xcap_rail (ff_cold, VNEG = -1.8 V under hold). With the plate driver switching at VNEG = -1.8 V the supply rises
+to 2.2 to 4.7 uA, because HOLD also supplies the gate of xplate_hold.
+
+## Open points for tracker2
+
+- The plate driver cannot pull its plate down to VSR in the middle of the range. At VNEG =
+  -0.8 V xplate_n has its source on the rail and its body on VSS, so its threshold is raised
+  to near its gate drive, and the plate falls by only 0.004 to 0.055 V instead of to VSR. The
+  charge it does pass raises the rail by 0.21 to 0.29 V, because the sink only grows with the
+  stack current. The driver needs more gate drive on xplate_n, and the tracker a sink with
+  gain, before the real load is tracked. At VNEG = 0 the plate does not move at all.
+- With the plate low at the short (phase VDD in tracker2_step.sp) the rail cannot lift the
+  18 pF plate through xplate_n. VSR stays below 0.26 V, and junctions of the stack and the
+  sink are forward-biased by 0.20 to 0.50 V (xsense_n, xsink_diode). xgate_off sees 2.10 to
+  2.12 V at the ff corners in the same runs.
+- HOLD rises while the law still asks for a rail of 0.035 V (ss_cold) to 0.12 V (ff_hot), and
+  from then on the plates go to VSS. A is larger than the law by that much near the end of the
+  start-up. The early trip grows with temperature.
+- Under hold the rail is not tied to VSS inside the tracker, so the plate charge passed by
+  xplate_n lifts it by 0.7 to 0.9 V on every cycle. This stays within the stress limit, and
+  the plates are at VSS through xplate_hold.
+- After a slow rise of VNEG, HOLD is released only by the detector, whose flag rises with a
+  current of I into xcap_flag. At ss_cold this takes tens of microseconds.
+- The supply current and all bias currents follow I, which is 0.65 nA at ss_cold, 30 nA at tt
+  and 0.23 uA at ff_hot, so the hold figure at ff_hot is 1.9 uA.
+- Not run: the load that the stack places on VNEG under hold, a slow ramp of VNEG through the
+  clamp in transient, supply ramps, and mismatch.
