@@ -3,6 +3,8 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
 from kulpumpsizer import measure
 from kulpumpsizer.characterise import ERRORS
 
@@ -183,7 +185,7 @@ def phases_post():
     folder = pathlib.Path(_setting("DIR"))
     vdd = float(_setting("VDD"))
     time, values = measure.read_columns(folder / "waves.txt", PHASES_WAVES)
-    values["VDD"] = vdd + 0 * time
+    values["VDD"] = np.full_like(time, vdd)
 
     edges = measure.rising_edges(time, values["CLK"], vdd / 2)
     if len(edges) < GAP_PERIODS + 3:

@@ -16,11 +16,7 @@ def read_waveform(path):
 
 def rising_edges(time, value, threshold):
     """Times at which the value crosses the threshold upwards, interpolated."""
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return _crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float), threshold, True)
 
 
 def frequency(time, value, threshold, skip=2, periods=5):

@@ -95,14 +95,8 @@ def osc(design, source="design/negpump.json"):
     from kulpumpsizer import oscillator
 
     settings = design["oscillator"]
-    lines = [
-        f"* written by `{GENERATOR}` from {source}; do not edit",
-        f".subckt negpump_osc {' '.join(oscillator.PORTS)}",
-        "",
-    ]
-    lines += [device_line(device) for device in oscillator.circuit(settings["resistor_l_um"], settings["stages"])]
-    lines += ["", ".ends negpump_osc", ""]
-    return "\n".join(lines)
+    devices = oscillator.circuit(settings["resistor_l_um"], settings["stages"])
+    return _flat("negpump_osc", oscillator.PORTS, devices, source)
 
 
 def _flat(name, ports, devices, source):
