@@ -1,6 +1,6 @@
 PYTHON ?= python3
 DESIGN := design/negpump.json
-GATES := phases_inverter phases_nand phases_nor phases_register phases_limited_inverter
+GATES := phases_inverter phases_nand phases_nor phases_register phases_limited_inverter phases_and_or_invert
 CELLS := negpump_core negpump_osc negpump_phases $(GATES)
 SOURCES := $(wildcard kulpumpsizer/*.py kulpumpsizer/layout/*.py)
 

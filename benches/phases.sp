@@ -11,9 +11,10 @@ vphases vdd_phases 0 {vdd}
 vcore vdd_core 0 {vdd}
 ven en 0 pwl(0 0 {enable_at} 0 {enable_at + 1n} {vdd})
 vrail vsr 0 0
+vhold hold 0 {vdd}
 
 xosc vdd_osc 0 en keep clk negpump_osc
-xphases vdd_phases 0 clk en ta tb spa spb sna snb keep vsr negpump_phases
+xphases vdd_phases 0 clk en ta tb spa spb sna snb keep vsr hold negpump_phases
 xcore vdd_core 0 vneg ta tb spa spb sna snb negpump_core
 cout vneg 0 {cout}
 iload 0 vneg {iload}
@@ -26,7 +27,7 @@ iload 0 vneg {iload}
 .options klu
 .control
 set num_threads=1
-tran 2n $&stop
+tran 1n $&stop 0 0.5n
 let phases_ua = -1e6 * i(vphases)
 let osc_ua = -1e6 * i(vosc)
 meas tran idd_phases_ua avg phases_ua from=$&half to=$&stop

@@ -1,5 +1,5 @@
 * written by `python3 -m kulpumpsizer netlist` from design/negpump.json; do not edit
-.subckt negpump_phases VDD VSS CLK EN TA TB SPA SPB SNA SNB KEEP VSR
+.subckt negpump_phases VDD VSS CLK EN TA TB SPA SPB SNA SNB KEEP VSR HOLD
 
 XPOR_CHARGE POR_HOLD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPOR_CAP VSS POR_HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
@@ -185,6 +185,22 @@ XP3N_NA P3_N HALF_B P3N_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as
 XP3N_NB P3N_S LATER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XP3_N P3 P3_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XP3_P P3 P3_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRER_PA PRER_S RUN_AB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRER_PB PRE_RUN RUN_B PRER_S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRER_NA PRE_RUN RUN_AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRER_NB PRE_RUN RUN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPREN_PA PRE_N PRE_RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPREN_PB PRE_N CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPREN_NA PRE_N PRE_RUN PREN_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPREN_NB PREN_S CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRE_N PRE PRE_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPRE_P PRE PRE_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_PA MPAOFF_H HALF_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_PB MPAOFF_H LATER_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_PC MPA_OFF PRE MPAOFF_H VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_NA MPA_OFF HALF_B MPAOFF_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_NB MPAOFF_S LATER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPAOFF_NC MPA_OFF PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XLATEAN_N LATE_AN LATE_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XLATEAN_P LATE_AN LATE_A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPLATEA_PA PLATE_A LATE_AN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -197,20 +213,50 @@ XPLATEB_PA PLATE_B LATE_BN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.11
 XPLATEB_PB PLATE_B RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPLATEB_NA PLATE_B LATE_BN PLATEB_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPLATEB_NB PLATEB_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XHOLDB_N HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XHOLDB_P HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XDTA_N1 DTA_1 PLATE_A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDTA_P1 DTA_1 PLATE_A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_N2 DTA_2 DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_P2 DTA_2 DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_N3 TA DTA_2 VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTA_P3 TA DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTA_PUP TA DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTA_GRN_PA DTA_GRN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GRN_PB DTA_RAIL_N HOLD DTA_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GRN_NA DTA_RAIL_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRN_NB DTA_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRP_PA DTA_RAIL_P DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GRP_PB DTA_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GRP_NA DTA_RAIL_P DTA_2 DTA_GRP_S VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRP_NB DTA_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GHN_PA DTA_GHN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GHN_PB DTA_HOLD_N HOLD_B DTA_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_GHN_NA DTA_HOLD_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GHN_NB DTA_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_RN TA DTA_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTA_RP TA DTA_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTA_HN TA DTA_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
 XDTB_N1 DTB_1 PLATE_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDTB_P1 DTB_1 PLATE_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_N2 DTB_2 DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_P2 DTB_2 DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_N3 TB DTB_2 VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTB_P3 TB DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
-XDSPA_N1 DSPA_1 P3_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XDSPA_P1 DSPA_1 P3_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XDTB_PUP TB DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTB_GRN_PA DTB_GRN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GRN_PB DTB_RAIL_N HOLD DTB_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GRN_NA DTB_RAIL_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRN_NB DTB_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRP_PA DTB_RAIL_P DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GRP_PB DTB_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GRP_NA DTB_RAIL_P DTB_2 DTB_GRP_S VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRP_NB DTB_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GHN_PA DTB_GHN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GHN_PB DTB_HOLD_N HOLD_B DTB_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_GHN_NA DTB_HOLD_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GHN_NB DTB_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_RN TB DTB_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTB_RP TB DTB_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTB_HN TB DTB_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDSPA_N1 DSPA_1 MPA_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XDSPA_P1 DSPA_1 MPA_OFF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 XDSPA_N2 SPA DSPA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDSPA_P2 SPA DSPA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDSNB_N1 DSNB_1 P3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41

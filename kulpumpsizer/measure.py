@@ -158,7 +158,11 @@ def _gap(first, second, name, least_edges):
 
 
 def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
-    """Every interval of the plan's gap definition, in s, over the window (start, stop)."""
+    """Every interval of the plan's gap definition, in s, over the window (start, stop).
+
+    A switch whose gate drive stays above the threshold through the window overlaps for the
+    whole window, and every interval that names it reads minus the window's length.
+    """
     missing = [name for name in GAP_NETS if name not in values]
     if missing:
         raise MeasureError(f"no waveform of {', '.join(missing)}")
@@ -170,14 +174,22 @@ def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
     drive = drives(values)
     on = {name: _crossings(time, value, threshold, True) for name, value in drive.items()}
     off = {name: _crossings(time, value, threshold, False) for name, value in drive.items()}
+    # a switch that conducts through the whole window overlaps everything for the whole window
+    stuck = {name for name, value in drive.items() if np.all(value >= threshold)}
     for name in drive:
-        if len(on[name]) == 0 or len(off[name]) == 0:
+        if name not in stuck and (len(on[name]) == 0 or len(off[name]) == 0):
             raise MeasureError(f"{name} never crosses {threshold:g} V of gate drive in the window")
+    whole = -(time[-1] - time[0])
+
+    def interval(first, second, name):
+        if any(switch in stuck for switch in name.split(" to ")):
+            return float(whole)
+        return _gap(first, second, name, least_edges)
 
     found = {}
     for first, second in (("MPA", "MNA"), ("MPB", "MNB"), ("MNA", "MNB"), ("MPA", "MPB")):
-        found[f"{first} off to {second} on"] = _gap(off[first], on[second], f"{first} to {second}", least_edges)
-        found[f"{second} off to {first} on"] = _gap(off[second], on[first], f"{second} to {first}", least_edges)
+        found[f"{first} off to {second} on"] = interval(off[first], on[second], f"{first} to {second}")
+        found[f"{second} off to {first} on"] = interval(off[second], on[first], f"{second} to {first}")
 
     # each switch against its own plate's edges: off before the edge starts, on after it ends
     for plate, pfet, nfet in (("TA", "MPA", "MNA"), ("TB", "MPB", "MNB")):
@@ -187,10 +199,10 @@ def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
             raise MeasureError(f"{plate} swings {high - low:.3f} V, too little to place its edges")
         start_rise, end_rise, start_fall, end_fall = _transitions(time, value, low + 0.1 * (high - low),
                                                                  high - 0.1 * (high - low))
-        found[f"{pfet} off to {plate} falling"] = _gap(off[pfet], start_fall, f"{pfet} to {plate}", least_edges)
-        found[f"{plate} fallen to {nfet} on"] = _gap(end_fall, on[nfet], f"{plate} to {nfet}", least_edges)
-        found[f"{nfet} off to {plate} rising"] = _gap(off[nfet], start_rise, f"{nfet} to {plate}", least_edges)
-        found[f"{plate} risen to {pfet} on"] = _gap(end_rise, on[pfet], f"{plate} to {pfet}", least_edges)
+        found[f"{pfet} off to {plate} falling"] = interval(off[pfet], start_fall, f"{pfet} to {plate}")
+        found[f"{plate} fallen to {nfet} on"] = interval(end_fall, on[nfet], f"{plate} to {nfet}")
+        found[f"{nfet} off to {plate} rising"] = interval(off[nfet], start_rise, f"{nfet} to {plate}")
+        found[f"{plate} risen to {pfet} on"] = interval(end_rise, on[pfet], f"{plate} to {pfet}")
     return found
 
 

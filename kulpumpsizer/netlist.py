@@ -82,7 +82,7 @@ def device_line(device, nodes=None):
     model = design_file.KIT_DEVICES[f"{device.kind}_01v8"]
     finger = device.w / device.fingers
     junction = mos_layout.diffusion(finger, ["A"] * device.fingers)["A"]
-    body = "VSS" if device.kind == "nfet" else "VDD"
+    body = device.body or ("VSS" if device.kind == "nfet" else "VDD")
     nodes = nodes or (device.drain, device.gate, device.source, body)
     line = f"X{device.name} {' '.join(nodes)} {model} W={_value(finger)} L={_value(device.l)}"
     line += "".join(f" {key}={_value(junction[key])}" for key in ("ad", "as", "pd", "ps"))

@@ -9,7 +9,7 @@ written here as a flat list of devices so that the netlist writer and the layout
 
 from kulpumpsizer.layout.rows import Device
 
-PORTS = ("VDD", "VSS", "CLK", "EN", "TA", "TB", "SPA", "SPB", "SNA", "SNB", "KEEP", "VSR")
+PORTS = ("VDD", "VSS", "CLK", "EN", "TA", "TB", "SPA", "SPB", "SNA", "SNB", "KEEP", "VSR", "HOLD")
 
 # logic devices: width, length in um
 LOGIC_W = 0.42
@@ -26,6 +26,8 @@ BIAS_MIRROR_SIZE = (0.42, 8.0)
 DRIVER_L = 0.3
 PLATE_STAGES = ((1.0, 2.0), (2.0, 4.0), (10.0, 20.0))
 SHIFTER_STAGES = ((0.42, 0.84), (1.0, 2.0))
+# gates of the plate driver's last stage: (nfet W, pfet W), L
+GATE_SIZE = ((2.0, 4.0), DRIVER_L)
 
 
 class PhasesError(ValueError):
@@ -46,17 +48,28 @@ class _Circuit:
         self.mos(f"{prefix}_N", "nfet", w, l, out, a, "VSS")
         self.mos(f"{prefix}_P", "pfet", w, l, out, a, "VDD")
 
-    def nand(self, prefix, a, b, out):
-        self.mos(f"{prefix}_PA", "pfet", LOGIC_W, LOGIC_L, out, a, "VDD")
-        self.mos(f"{prefix}_PB", "pfet", LOGIC_W, LOGIC_L, out, b, "VDD")
+    def nand(self, prefix, a, b, out, size=None):
+        (wn, wp), l = size or ((LOGIC_W, LOGIC_W), LOGIC_L)
+        self.mos(f"{prefix}_PA", "pfet", wp, l, out, a, "VDD")
+        self.mos(f"{prefix}_PB", "pfet", wp, l, out, b, "VDD")
+        self.mos(f"{prefix}_NA", "nfet", wn, l, out, a, f"{prefix}_S")
+        self.mos(f"{prefix}_NB", "nfet", wn, l, f"{prefix}_S", b, "VSS")
+
+    def nor(self, prefix, a, b, out, size=None):
+        (wn, wp), l = size or ((LOGIC_W, LOGIC_W), LOGIC_L)
+        self.mos(f"{prefix}_PA", "pfet", wp, l, f"{prefix}_S", a, "VDD")
+        self.mos(f"{prefix}_PB", "pfet", wp, l, out, b, f"{prefix}_S")
+        self.mos(f"{prefix}_NA", "nfet", wn, l, out, a, "VSS")
+        self.mos(f"{prefix}_NB", "nfet", wn, l, out, b, "VSS")
+
+    def and_or_invert(self, prefix, a, b, c, out):
+        """out = not (a and b or c)."""
+        self.mos(f"{prefix}_PA", "pfet", LOGIC_W, LOGIC_L, f"{prefix}_H", a, "VDD")
+        self.mos(f"{prefix}_PB", "pfet", LOGIC_W, LOGIC_L, f"{prefix}_H", b, "VDD")
+        self.mos(f"{prefix}_PC", "pfet", LOGIC_W, LOGIC_L, out, c, f"{prefix}_H")
         self.mos(f"{prefix}_NA", "nfet", LOGIC_W, LOGIC_L, out, a, f"{prefix}_S")
         self.mos(f"{prefix}_NB", "nfet", LOGIC_W, LOGIC_L, f"{prefix}_S", b, "VSS")
-
-    def nor(self, prefix, a, b, out):
-        self.mos(f"{prefix}_PA", "pfet", LOGIC_W, LOGIC_L, f"{prefix}_S", a, "VDD")
-        self.mos(f"{prefix}_PB", "pfet", LOGIC_W, LOGIC_L, out, b, f"{prefix}_S")
-        self.mos(f"{prefix}_NA", "nfet", LOGIC_W, LOGIC_L, out, a, "VSS")
-        self.mos(f"{prefix}_NB", "nfet", LOGIC_W, LOGIC_L, out, b, "VSS")
+        self.mos(f"{prefix}_NC", "nfet", LOGIC_W, LOGIC_L, out, c, "VSS")
 
     def transmission(self, prefix, a, b, on, off):
         """Conducts while on is high and off is low."""
@@ -119,15 +132,39 @@ class _Circuit:
         self.mos(f"{prefix}_FEEDBACK", "pfet", 0.42, 0.5, hold, reset, "VDD")
         self.inverter(f"{prefix}_OUT", reset, resetb)
 
-    def driver(self, prefix, a, out, stages, low="VSS"):
-        """Tapered inverter chain at L 0.3 um; the last nfet's source is on low."""
+    def driver(self, prefix, a, out, stages):
+        """Tapered inverter chain at L 0.3 um."""
         node = a
         for index, (wn, wp) in enumerate(stages, start=1):
-            last = index == len(stages)
-            target = out if last else f"{prefix}_{index}"
-            self.mos(f"{prefix}_N{index}", "nfet", wn, DRIVER_L, target, node, low if last else "VSS")
+            target = out if index == len(stages) else f"{prefix}_{index}"
+            self.mos(f"{prefix}_N{index}", "nfet", wn, DRIVER_L, target, node, "VSS")
             self.mos(f"{prefix}_P{index}", "pfet", wp, DRIVER_L, target, node, "VDD")
             node = target
+
+    def plate_driver(self, prefix, a, out):
+        """Plate high while a is low; low to VSR through a transmission gate, or to VSS in hold.
+
+        An nfet alone to VSR has almost no gate drive while the rail sits near VDD, and a pfet
+        alone none near VSS, so both are used. HOLD may change only while VSR is at VSS, because
+        the rail nfet turns on one gate delay before the hold nfet turns off.
+        """
+        (n1, p1), (n2, p2), (nout, pout) = PLATE_STAGES
+        first, second = f"{prefix}_1", f"{prefix}_2"
+        self.mos(f"{prefix}_N1", "nfet", n1, DRIVER_L, first, a, "VSS")
+        self.mos(f"{prefix}_P1", "pfet", p1, DRIVER_L, first, a, "VDD")
+        self.mos(f"{prefix}_N2", "nfet", n2, DRIVER_L, second, first, "VSS")
+        self.mos(f"{prefix}_P2", "pfet", p2, DRIVER_L, second, first, "VDD")
+        self.mos(f"{prefix}_PUP", "pfet", pout, DRIVER_L, out, second, "VDD")
+
+        # gates of the low side
+        rail_n, rail_p, hold_n = f"{prefix}_RAIL_N", f"{prefix}_RAIL_P", f"{prefix}_HOLD_N"
+        self.nor(f"{prefix}_GRN", first, "HOLD", rail_n, GATE_SIZE)
+        self.nand(f"{prefix}_GRP", second, "HOLD_B", rail_p, GATE_SIZE)
+        self.nor(f"{prefix}_GHN", first, "HOLD_B", hold_n, GATE_SIZE)
+
+        self.mos(f"{prefix}_RN", "nfet", nout, DRIVER_L, out, rail_n, "VSR")
+        self.mos(f"{prefix}_RP", "pfet", pout, DRIVER_L, out, rail_p, "VSR")
+        self.mos(f"{prefix}_HN", "nfet", nout, DRIVER_L, out, hold_n, "VSS")
 
 
 def circuit():
@@ -168,6 +205,14 @@ def circuit():
     c.nand("P3N", "HALF_B", "LATER_B", "P3_N")
     c.inverter("P3", "P3_N", "P3")
 
+    # precharge: in the idle half period before the first A half MPA alone sets NA to VSS, because
+    # after a long idle NA rests well below VSS and the first fall of TA would take it below VNEG.
+    # MNB stays off, so VNEG is not shared with NB; MPB sets NB in the A half that follows.
+    c.nor("PRER", "RUN_AB", "RUN_B", "PRE_RUN")
+    c.nand("PREN", "PRE_RUN", "CLOCK_B", "PRE_N")
+    c.inverter("PRE", "PRE_N", "PRE")
+    c.and_or_invert("MPAOFF", "HALF_B", "LATER_B", "PRE", "MPA_OFF")
+
     # plate phases, both plates low during reset
     c.inverter("LATEAN", "LATE_A", "LATE_AN")
     c.nand("PLATEA", "LATE_AN", "RESETB", "PLATE_A")
@@ -175,9 +220,10 @@ def circuit():
     c.nand("PLATEB", "LATE_BN", "RESETB", "PLATE_B")
 
     # drivers: the plate follows the inverse of its phase, between VDD and VSR
-    c.driver("DTA", "PLATE_A", "TA", PLATE_STAGES, low="VSR")
-    c.driver("DTB", "PLATE_B", "TB", PLATE_STAGES, low="VSR")
-    c.driver("DSPA", "P3_N", "SPA", SHIFTER_STAGES)
+    c.inverter("HOLDB", "HOLD", "HOLD_B")
+    c.plate_driver("DTA", "PLATE_A", "TA")
+    c.plate_driver("DTB", "PLATE_B", "TB")
+    c.driver("DSPA", "MPA_OFF", "SPA", SHIFTER_STAGES)
     c.driver("DSNB", "P3", "SNB", SHIFTER_STAGES)
     c.driver("DSPB", "P4_N", "SPB", SHIFTER_STAGES)
     c.driver("DSNA", "P4", "SNA", SHIFTER_STAGES)
@@ -208,6 +254,8 @@ GATES = {
     "phases_inverter": _gate(lambda c: c.inverter("X", "A", "Y"), ("A", "Y", "VDD", "VSS")),
     "phases_nand": _gate(lambda c: c.nand("X", "A", "B", "Y"), ("A", "B", "Y", "VDD", "VSS")),
     "phases_nor": _gate(lambda c: c.nor("X", "A", "B", "Y"), ("A", "B", "Y", "VDD", "VSS")),
+    "phases_and_or_invert": _gate(lambda c: c.and_or_invert("X", "A", "B", "C", "Y"),
+                                  ("A", "B", "C", "Y", "VDD", "VSS")),
     "phases_register": _gate(lambda c: c.register("X", "D", "CLOCK", "RESET", "RESETB", "Q", "QB"),
                              ("D", "CLOCK", "RESET", "RESETB", "Q", "QB", "VDD", "VSS")),
     "phases_limited_inverter": _gate(lambda c: c.limited_inverter("X", "A", "Y", SLOW),

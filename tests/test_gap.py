@@ -102,6 +102,17 @@ def test_ringing_and_glitches_make_no_plate_edge():
     assert least(measure.gaps(time, values, WINDOW))[1] == pytest.approx(clean, abs=0.03e-9)
 
 
+def test_switch_on_through_the_window_is_a_whole_overlap():
+    time, values = four_phase()
+    # MNA's gate held at its on level, as in a copy without the delay buffer at ff_hot
+    values["GNA"] = np.full_like(time, -0.3)
+    found = measure.gaps(time, values, WINDOW)
+    inside = time[(time >= WINDOW[0]) & (time <= WINDOW[1])]
+    assert found["MPA off to MNA on"] == pytest.approx(-(inside[-1] - inside[0]))
+    assert found["TA fallen to MNA on"] == found["MPA off to MNA on"]
+    assert found["MPB off to MNB on"] > 0
+
+
 # edges that never come, and bad files
 
 def test_switch_that_never_turns_on_fails():

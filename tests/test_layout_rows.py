@@ -199,3 +199,20 @@ def test_isolated_ring_net_on_a_device_raises():
     devices = tracker() + [Device("MND", "nfet", 1.0, 0.3, 1, "VSS", "EN", "VNEG")]
     with pytest.raises(ValueError):
         rows.block(tech.new_layout(), "bad", devices, ["EN", "T2"], ground="VNEG", isolated=True)
+
+
+def test_body_on_the_block_well_is_taken():
+    layout = tech.new_layout()
+    devices = [Device("MN", "nfet", 1.0, 0.3, 1, "Y", "A", "VNEG", body="VNEG"),
+               Device("MP", "pfet", 1.0, 0.3, 1, "Y", "A", "VSR", body="VSR")]
+    block = rows.block(layout, "floating", devices, ["A", "Y", "VSR"], supply="VSR", ground="VNEG",
+                       isolated=True)
+    assert {"VSR", "VNEG"} <= set(block.ports)
+
+
+@pytest.mark.parametrize("body", ["VNEG", "VDD"])
+def test_body_off_the_block_well_raises(body):
+    devices = [Device("MN", "nfet", 1.0, 0.3, 1, "Y", "A", "VSS", body=body),
+               Device("MP", "pfet", 1.0, 0.3, 1, "Y", "A", "VDD")]
+    with pytest.raises(ValueError, match="body"):
+        rows.block(tech.new_layout(), "bad", devices, ["A", "Y"])

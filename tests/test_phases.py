@@ -4,7 +4,7 @@ import pytest
 
 from kulpumpsizer import netlist, phases
 
-INPUTS = {"CLK", "EN", "VDD", "VSS", "VSR"}
+INPUTS = {"CLK", "EN", "VDD", "VSS", "VSR", "HOLD"}
 
 
 def connections(devices):
@@ -37,11 +37,58 @@ def test_names_are_unique_and_ports_are_reached():
 
 def test_drivers_keep_long_channels_and_the_plate_stage_sits_on_the_rail():
     devices = {device.name: device for device in phases.circuit()}
-    for name in ("DTA_N3", "DTB_N3"):
-        assert devices[name].source == "VSR"
-        assert devices[name].l >= 0.3
+    for side in ("DTA", "DTB"):
+        assert devices[f"{side}_RN"].source == "VSR" and devices[f"{side}_RP"].source == "VSR"
+        assert devices[f"{side}_HN"].source == "VSS"
+        assert devices[f"{side}_RN"].gate == f"{side}_RAIL_N"
+        assert devices[f"{side}_HN"].gate == f"{side}_HOLD_N"
+        assert all(devices[f"{side}_{name}"].l >= 0.3 for name in ("PUP", "RN", "RP", "HN"))
     big = [device for device in devices.values() if device.w >= 2.0 and device.name.startswith("D")]
     assert big and all(device.l >= 0.3 for device in big)
+
+
+def _level(devices, out, inputs):
+    """Logic level of out in a static gate, from which network conducts."""
+    def conducts(node, rail, kind, seen=()):
+        if node == rail:
+            return True
+        for device in devices:
+            on = inputs[device.gate] == (device.kind == "nfet")
+            if device.kind != kind or not on:
+                continue
+            for here, there in ((device.drain, device.source), (device.source, device.drain)):
+                if here == node and there not in seen and conducts(there, rail, kind, seen + (node,)):
+                    return True
+        return False
+    down, up = conducts(out, "VSS", "nfet"), conducts(out, "VDD", "pfet")
+    assert down != up, f"{out} is {'fought over' if down else 'floating'} at {inputs}"
+    return up
+
+
+@pytest.mark.parametrize("a", [False, True])
+@pytest.mark.parametrize("b", [False, True])
+@pytest.mark.parametrize("c", [False, True])
+def test_and_or_invert_truth_table(a, b, c):
+    _, build = phases.GATES["phases_and_or_invert"]
+    assert _level(build(), "Y", {"A": a, "B": b, "C": c}) == (not (a and b or c))
+
+
+def test_precharge_turns_on_mpa_alone():
+    devices = {device.name: device for device in phases.circuit()}
+    assert devices["DSPA_N1"].gate == "MPA_OFF"
+    assert devices["MPAOFF_NC"].gate == "PRE"
+    assert devices["DSNB_N1"].gate == "P3"
+    # PRE is high for RUN_A without RUN_B while CLK is low (CLOCK_B high)
+    def gate(prefix):
+        return [device for name, device in devices.items() if name.startswith(prefix)]
+
+    for run_a in (False, True):
+        for run_b in (False, True):
+            for clock_b in (False, True):
+                levels = {"RUN_AB": not run_a, "RUN_B": run_b, "CLOCK_B": clock_b}
+                levels["PRE_RUN"] = _level(gate("PRER_"), "PRE_RUN", levels)
+                levels["PRE_N"] = _level(gate("PREN_"), "PRE_N", levels)
+                assert _level(gate("PRE_"), "PRE", levels) == (run_a and not run_b and clock_b)
 
 
 def test_delay_buffer_has_two_steps_a_side():

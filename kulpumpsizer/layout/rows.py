@@ -33,7 +33,11 @@ TERMINALS = (("G", "gate"), ("D", "drain"), ("S", "source"))
 
 @dataclasses.dataclass
 class Device:
-    """One transistor. Its body is the ground of the block for an nfet and the supply for a pfet."""
+    """One transistor. Its body is the ground of the block for an nfet and the supply for a pfet.
+
+    body names that net for the netlist when it is not VSS for an nfet or VDD for a pfet; the
+    device must then be drawn in a block whose ground or supply is that net.
+    """
 
     name: str
     kind: str
@@ -43,6 +47,7 @@ class Device:
     drain: str
     gate: str
     source: str
+    body: str = None
 
 
 @dataclasses.dataclass
@@ -214,6 +219,9 @@ def _check(devices, ports, supply, ground, island=None):
             if not isinstance(net, str) or not net:
                 raise ValueError(f"device {device.name}: {field} must name a net, not {net!r}")
             pins[net] = pins.get(net, 0) + 1
+        well = ground if device.kind == "nfet" else supply
+        if device.body is not None and device.body != well:
+            raise ValueError(f"device {device.name}: body {device.body} is not this block's {well}")
     rails = _rails(devices, supply, ground)
     wells_only = set(island or ())
     for net, count in pins.items():

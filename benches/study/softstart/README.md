@@ -301,3 +301,30 @@ to 2.2 to 4.7 uA, because HOLD also supplies the gate of xplate_hold.
   and 0.23 uA at ff_hot, so the hold figure at ff_hot is 1.9 uA.
 - Not run: the load that the stack places on VNEG under hold, a slow ramp of VNEG through the
   clamp in transient, supply ramps, and mismatch.
+
+## Replica-rail trackers
+
+Two further designs keep the law on a replica rail VSRS, which carries no plate current, and
+compare the plate rail with it. Both use the plate driver that negpump_phases now has (a
+transmission gate to VSR and an nfet to VSS while held) and are judged with the 18 pF plate
+switched at each corner's clock and VNEG held at 0, -0.4, -0.8, -1.2 and -1.6 V. Their designs,
+device tables, decks and full results are in the READMEs of tracker3a and tracker3b.
+
+| | tracker3a | tracker3b |
+| --- | --- | --- |
+| comparison | current comparator in the floating domain, biased from the replica current, switching limited sinks | complementary input pairs in the VDD domain on a separate 0.1 to 0.28 uA bias, integrating sink gate |
+| offset at VNEG = 0 (V) | 0.205 to 0.272 | 0.230 to 0.318 |
+| plate below the law, worst (V) | 0.22 (ss_hot, VNEG = -1.2 V) | 0.21 (ss_cold, VNEG = 0) |
+| plate above the law at the end of the low half, worst (V) | 0.90 (ss_cold, VNEG = -1.2 V) | 0.03 |
+| plate within 0.03 V of the law | VNEG = 0 at four corners | VNEG = -0.4 to -1.6 V except 0.037 V at ss_cold |
+| step, within 0.05 V in 56 ns | no | no |
+| largest terminal pair (V) | 2.44 | 2.70 (rail capacitor) |
+| held supply, ff_hot (uA) | 1.9 | 2.6 |
+
+Neither meets the law at every corner. In tracker3a the comparator runs on the replica current,
+about 1 nA at ss_cold, and turns the sinks on and off microseconds late, so the plate ends far
+above the law at ss_cold and below it at ss_hot. In tracker3b the integrator
+balances the mean of the rail, not its level at the end of the low half, so the plate dips up
+to 0.21 V below the law with VNEG at 0. In both the plate charge lifts the rail far enough to
+put more than 2.05 V on the devices and capacitor between VSR and VNEG once VNEG is below
+-1.2 V.
