@@ -579,3 +579,55 @@ runs gave 0.25 V, with MPA at 2.004 V at ss and 1.95 V), and a load step during 
 (reasoned). Cases C1, C7 to C10 and C12 repeat B1 and B2 or are those that did not break. The
 second reader could not break the disable at a half-period boundary into idle, whose switch
 junctions stayed within 0.06 V.
+
+Review of the precharge and the plate driver
+--------------------------------------------
+
+Two changes to the phase generator went to a reader who had written neither, with the task of
+breaking them by concrete runs. The first is the precharge: in the half period that the phase
+register leaves idle between run A rising and the first A half, MPA alone is on with both
+plates at VDD, so NA starts the first fall of TA from VSS. The second is the plate driver's
+low side, a transmission gate to VSR and an nfet to VSS that HOLD selects. The reader ran the
+schematic netlist of negpump_phases on the extracted negpump_osc and negpump_core with 40 pF
+and 10 uA on VNEG, with VSR on VSS and HOLD driven by the runner, mostly at tt and a 0.5 ns or
+0.1 ns time step. The runs are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what was seen
+     - verdict
+   * - precharge from VNEG at -1.5 V
+     - NA from -0.81 V to 0 V, NB stays at -0.82 V; the first fall of TA takes NA 0.55 V below
+       VNEG with the plates still swinging fully, against 1.36 V without the precharge
+     - holds; the soft-start law is still needed (``kulpumpsizer:case:reenable``)
+   * - precharge from VNEG at 0 V and at -1.8 V, ss_cold, ff_hot
+     - NA already at VSS from 0 V; from -1.8 V at ff_hot NA goes from -1.79 V to 0 V and the
+       first fall stays 0.28 V below VNEG; ss_cold 0.31 V
+     - holds
+   * - EN pulses inside one period, across one boundary, and low pulses while running
+     - no change, or exactly one precharge, one A half and one B half before idle
+     - holds
+   * - EN falling during the precharge
+     - the precharge completes, two periods run, and the stop is clean
+     - holds
+   * - EN rising during the last B half of a disable
+     - correct at 0.1 ns; at 0.5 ns SYNC1 acts as a latch for one edge, KEEP drops for a half
+       period and run A rises a period late
+     - holds at 0.1 ns; the bench step is listed (``kulpumpsizer:case:enable_timing``)
+   * - HOLD changing with the plate low or high
+     - TA moves at most 0.02 V, but with VSR at 0.3 V the rail nfet turns on one gate delay
+       before the hold nfet turns off and 0.6 pC (0.89 mA peak) flows from VSR to VSS
+     - rule adopted: HOLD changes only while VSR is at VSS
+   * - crowbar between the pull-up and the transmission gate, VSR at 0, 1.0 and 1.5 V
+     - at most 0.10 mA against 1.4 to 2.0 mA of edge current, as before the change
+     - holds at the step used
+   * - plate above VDD during the precharge
+     - TA 0.12 V above VDD at tt and 0.19 V at ff_hot, TB 0.13 V in the first A half at ff_hot
+     - within 0.3 V; noted on the manual page
+
+The reader also found the driver's docstring claiming that every gate of the last stage is two
+stages from the input (the pfet of the transmission gate is three), and two tests that still
+named the old driver. Both were corrected. Not run: ss_hot, ff_cold, mismatch, supply ramps,
+and the changed cell after layout and extraction.

@@ -36,7 +36,11 @@ while other simulations shared the machine.
 
 The phases bench (ten runs of the extracted negpump_osc, negpump_phases and negpump_core, 6 us
 each) took 3 min 46 s on 8 cores and 18 min 48 s of processor time, with other simulations on
-the machine. ``signoff run signoff/negpump.toml --only faults`` with ring_via_open and
+the machine. With its 0.5 ns time step (commit 9287dcf) one run takes about 6 min on one core,
+and in the clean-clone .ci/run of that commit the spec group took 1143 s and the fault group,
+with both faults, 1135 s on 8 cores. That whole .ci/run took 40 min 24 s on 8 cores. The
+two-core time was not measured. It will exceed an hour, because the twenty runs of the phases
+bench alone need about two hours of processor time. ``signoff run signoff/negpump.toml --only faults`` with ring_via_open and
 no_delay_buffer took 10 min 52 s on 8 cores and 40 min 35 s of processor time, most of it the
 ten runs of the phases bench on the faulty copy. The clean-clone figures of .ci/run are in the
 table above.
