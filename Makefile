@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/negpump_core.spice
 EXTRACTED_OSC := build/extracted/negpump_osc.spice
 
-.PHONY: all netlists layouts cells test pytest signoff study wiring sized plots crossings clean
+.PHONY: all netlists layouts cells test pytest signoff study wiring sized plots crossings overhead clean
 
 LIMITS := signoff/negpump.limits.toml
 DEVICES := build/design/devices.csv
@@ -35,8 +35,13 @@ $(LAYOUTS) &: $(DESIGN) $(SOURCES) $(SETUP)
 
 # device table from single-device runs at every corner, and the sizes chosen from it; both are
 # committed in design/ and compared with these by signoff's rebuilt check
-$(DEVICES): $(LIMITS) $(DESIGN) tests/cases/negpump_core_wiring.spice tests/cases/negpump_osc_wiring.spice kulpumpsizer/characterise.py kulpumpsizer/devices.py kulpumpsizer/oscillator.py $(SETUP)
+$(DEVICES): $(LIMITS) $(DESIGN) tests/cases/negpump_core_wiring.spice tests/cases/negpump_osc_wiring.spice design/overhead.csv kulpumpsizer/characterise.py kulpumpsizer/devices.py kulpumpsizer/oscillator.py $(SETUP)
 	$(PYTHON) -m kulpumpsizer characterise --out $@
+
+# supply current of the oscillator and phase generator per unit, from variants drawn at two
+# plate widths and two resistor lengths and extracted; 17 minutes with seven runs at once on 8 cores, outside CI
+overhead: $(SETUP)
+	$(PYTHON) -m kulpumpsizer overhead --out design/overhead.csv
 
 $(SIZED): $(LIMITS) design/devices.csv $(SOURCES) $(SETUP)
 	$(PYTHON) -m kulpumpsizer size --out $@

@@ -1,5 +1,5 @@
 * written by `python3 -m kulpumpsizer netlist` from design/negpump.json; do not edit
-.subckt negpump_phases VDD VSS CLK EN TA TB SPA SPB SNA SNB KEEP VSR HOLD
+.subckt negpump_phases VDD VSS CLK EN TA TB SPA SPB SNA SNB KEEP VSR HOLD VDDP
 
 XPOR_CHARGE POR_HOLD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPOR_CAP VSS POR_HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
@@ -17,102 +17,86 @@ XCLKB_N CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0
 XCLKB_P CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCLKI_N CLOCK_I CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCLKI_P CLOCK_I CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_CKB_N SYNC1_CLOCK_B CLOCK_I VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_CKB_P SYNC1_CLOCK_B CLOCK_I VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_CKI_N SYNC1_CLOCK_I SYNC1_CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_CKI_P SYNC1_CLOCK_I SYNC1_CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_MIN_N EN SYNC1_CLOCK_B SYNC1_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_MIN_P EN SYNC1_CLOCK_I SYNC1_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_MIN_N EN CLOCK_B SYNC1_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_MIN_P EN CLOCK_I SYNC1_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MNAND_PA SYNC1_MASTER_B SYNC1_MASTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MNAND_PB SYNC1_MASTER_B RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MNAND_NA SYNC1_MASTER_B SYNC1_MASTER SYNC1_MNAND_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MNAND_NB SYNC1_MNAND_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MBACK_N SYNC1_MASTER_F SYNC1_MASTER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_MBACK_P SYNC1_MASTER_F SYNC1_MASTER_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_MHOLD_N SYNC1_MASTER_F SYNC1_CLOCK_I SYNC1_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_MHOLD_P SYNC1_MASTER_F SYNC1_CLOCK_B SYNC1_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_SIN_N SYNC1_MASTER_B SYNC1_CLOCK_I SYNC1_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_SIN_P SYNC1_MASTER_B SYNC1_CLOCK_B SYNC1_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_MHOLD_N SYNC1_MASTER_F CLOCK_I SYNC1_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_MHOLD_P SYNC1_MASTER_F CLOCK_B SYNC1_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_SIN_N SYNC1_MASTER_B CLOCK_I SYNC1_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_SIN_P SYNC1_MASTER_B CLOCK_B SYNC1_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SNOR_PA SYNC1_SNOR_S SYNC1_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SNOR_PB SYNC_1 RESET SYNC1_SNOR_S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SNOR_NA SYNC_1 SYNC1_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SNOR_NB SYNC_1 RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SBACK_N SYNC_1B SYNC_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC1_SBACK_P SYNC_1B SYNC_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_SHOLD_N SYNC_1B SYNC1_CLOCK_B SYNC1_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC1_SHOLD_P SYNC_1B SYNC1_CLOCK_I SYNC1_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_CKB_N SYNC2_CLOCK_B CLOCK_I VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_CKB_P SYNC2_CLOCK_B CLOCK_I VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_CKI_N SYNC2_CLOCK_I SYNC2_CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_CKI_P SYNC2_CLOCK_I SYNC2_CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_MIN_N SYNC_1 SYNC2_CLOCK_B SYNC2_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_MIN_P SYNC_1 SYNC2_CLOCK_I SYNC2_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_SHOLD_N SYNC_1B CLOCK_B SYNC1_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC1_SHOLD_P SYNC_1B CLOCK_I SYNC1_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_MIN_N SYNC_1 CLOCK_B SYNC2_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_MIN_P SYNC_1 CLOCK_I SYNC2_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MNAND_PA SYNC2_MASTER_B SYNC2_MASTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MNAND_PB SYNC2_MASTER_B RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MNAND_NA SYNC2_MASTER_B SYNC2_MASTER SYNC2_MNAND_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MNAND_NB SYNC2_MNAND_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MBACK_N SYNC2_MASTER_F SYNC2_MASTER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_MBACK_P SYNC2_MASTER_F SYNC2_MASTER_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_MHOLD_N SYNC2_MASTER_F SYNC2_CLOCK_I SYNC2_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_MHOLD_P SYNC2_MASTER_F SYNC2_CLOCK_B SYNC2_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_SIN_N SYNC2_MASTER_B SYNC2_CLOCK_I SYNC2_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_SIN_P SYNC2_MASTER_B SYNC2_CLOCK_B SYNC2_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_MHOLD_N SYNC2_MASTER_F CLOCK_I SYNC2_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_MHOLD_P SYNC2_MASTER_F CLOCK_B SYNC2_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_SIN_N SYNC2_MASTER_B CLOCK_I SYNC2_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_SIN_P SYNC2_MASTER_B CLOCK_B SYNC2_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SNOR_PA SYNC2_SNOR_S SYNC2_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SNOR_PB ENABLE RESET SYNC2_SNOR_S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SNOR_NA ENABLE SYNC2_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SNOR_NB ENABLE RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SBACK_N ENABLE_B ENABLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XSYNC2_SBACK_P ENABLE_B ENABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_SHOLD_N ENABLE_B SYNC2_CLOCK_B SYNC2_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XSYNC2_SHOLD_P ENABLE_B SYNC2_CLOCK_I SYNC2_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_CKB_N RUNA_CLOCK_B CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_CKB_P RUNA_CLOCK_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_CKI_N RUNA_CLOCK_I RUNA_CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_CKI_P RUNA_CLOCK_I RUNA_CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_MIN_N ENABLE RUNA_CLOCK_B RUNA_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_MIN_P ENABLE RUNA_CLOCK_I RUNA_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_SHOLD_N ENABLE_B CLOCK_B SYNC2_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSYNC2_SHOLD_P ENABLE_B CLOCK_I SYNC2_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_MIN_N ENABLE CLOCK_I RUNA_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_MIN_P ENABLE CLOCK_B RUNA_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MNAND_PA RUNA_MASTER_B RUNA_MASTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MNAND_PB RUNA_MASTER_B RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MNAND_NA RUNA_MASTER_B RUNA_MASTER RUNA_MNAND_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MNAND_NB RUNA_MNAND_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MBACK_N RUNA_MASTER_F RUNA_MASTER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_MBACK_P RUNA_MASTER_F RUNA_MASTER_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_MHOLD_N RUNA_MASTER_F RUNA_CLOCK_I RUNA_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_MHOLD_P RUNA_MASTER_F RUNA_CLOCK_B RUNA_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_SIN_N RUNA_MASTER_B RUNA_CLOCK_I RUNA_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_SIN_P RUNA_MASTER_B RUNA_CLOCK_B RUNA_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_MHOLD_N RUNA_MASTER_F CLOCK_B RUNA_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_MHOLD_P RUNA_MASTER_F CLOCK_I RUNA_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_SIN_N RUNA_MASTER_B CLOCK_B RUNA_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_SIN_P RUNA_MASTER_B CLOCK_I RUNA_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SNOR_PA RUNA_SNOR_S RUNA_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SNOR_PB RUN_A RESET RUNA_SNOR_S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SNOR_NA RUN_A RUNA_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SNOR_NB RUN_A RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SBACK_N RUN_AB RUN_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNA_SBACK_P RUN_AB RUN_A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_SHOLD_N RUN_AB RUNA_CLOCK_B RUNA_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNA_SHOLD_P RUN_AB RUNA_CLOCK_I RUNA_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_CKB_N RUNB_CLOCK_B CLOCK_I VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_CKB_P RUNB_CLOCK_B CLOCK_I VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_CKI_N RUNB_CLOCK_I RUNB_CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_CKI_P RUNB_CLOCK_I RUNB_CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_MIN_N RUN_A RUNB_CLOCK_B RUNB_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_MIN_P RUN_A RUNB_CLOCK_I RUNB_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_SHOLD_N RUN_AB CLOCK_I RUNA_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNA_SHOLD_P RUN_AB CLOCK_B RUNA_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_MIN_N RUN_A CLOCK_B RUNB_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_MIN_P RUN_A CLOCK_I RUNB_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MNAND_PA RUNB_MASTER_B RUNB_MASTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MNAND_PB RUNB_MASTER_B RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MNAND_NA RUNB_MASTER_B RUNB_MASTER RUNB_MNAND_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MNAND_NB RUNB_MNAND_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MBACK_N RUNB_MASTER_F RUNB_MASTER_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_MBACK_P RUNB_MASTER_F RUNB_MASTER_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_MHOLD_N RUNB_MASTER_F RUNB_CLOCK_I RUNB_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_MHOLD_P RUNB_MASTER_F RUNB_CLOCK_B RUNB_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_SIN_N RUNB_MASTER_B RUNB_CLOCK_I RUNB_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_SIN_P RUNB_MASTER_B RUNB_CLOCK_B RUNB_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_MHOLD_N RUNB_MASTER_F CLOCK_I RUNB_MASTER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_MHOLD_P RUNB_MASTER_F CLOCK_B RUNB_MASTER VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_SIN_N RUNB_MASTER_B CLOCK_I RUNB_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_SIN_P RUNB_MASTER_B CLOCK_B RUNB_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SNOR_PA RUNB_SNOR_S RUNB_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SNOR_PB RUN_B RESET RUNB_SNOR_S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SNOR_NA RUN_B RUNB_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SNOR_NB RUN_B RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SBACK_N RUN_BB RUN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRUNB_SBACK_P RUN_BB RUN_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_SHOLD_N RUN_BB RUNB_CLOCK_B RUNB_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XRUNB_SHOLD_P RUN_BB RUNB_CLOCK_I RUNB_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_SHOLD_N RUN_BB CLOCK_B RUNB_SLAVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XRUNB_SHOLD_P RUN_BB CLOCK_I RUNB_SLAVE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XHALFAN_PA HALF_A_N RUN_A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XHALFAN_PB HALF_A_N CLOCK_I VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XHALFAN_NA HALF_A_N RUN_A HALFAN_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -219,7 +203,7 @@ XDTA_N1 DTA_1 PLATE_A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.28
 XDTA_P1 DTA_1 PLATE_A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_N2 DTA_2 DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_P2 DTA_2 DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_PUP TA DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTA_PUP TA DTA_2 VDDP VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
 XDTA_GRN_PA DTA_GRN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTA_GRN_PB DTA_RAIL_N HOLD DTA_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTA_GRN_NA DTA_RAIL_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
@@ -232,14 +216,14 @@ XDTA_GHN_PA DTA_GHN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as
 XDTA_GHN_PB DTA_HOLD_N HOLD_B DTA_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTA_GHN_NA DTA_HOLD_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_GHN_NB DTA_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_RN TA DTA_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTA_RP TA DTA_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
-XDTA_HN TA DTA_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTA_RN TA DTA_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
+XDTA_RP TA DTA_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTA_HN TA DTA_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
 XDTB_N1 DTB_1 PLATE_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDTB_P1 DTB_1 PLATE_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_N2 DTB_2 DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_P2 DTB_2 DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_PUP TB DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
+XDTB_PUP TB DTB_2 VDDP VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
 XDTB_GRN_PA DTB_GRN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTB_GRN_PB DTB_RAIL_N HOLD DTB_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTB_GRN_NA DTB_RAIL_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
@@ -252,9 +236,9 @@ XDTB_GHN_PA DTB_GHN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as
 XDTB_GHN_PB DTB_HOLD_N HOLD_B DTB_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XDTB_GHN_NA DTB_HOLD_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_GHN_NB DTB_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_RN TB DTB_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTB_RP TB DTB_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.0625 pd=5.28 ps=7.925 m=4
-XDTB_HN TB DTB_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTB_RN TB DTB_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
+XDTB_RP TB DTB_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
+XDTB_HN TB DTB_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
 XDSPA_N1 DSPA_1 MPA_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XDSPA_P1 DSPA_1 MPA_OFF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 XDSPA_N2 SPA DSPA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57

@@ -262,6 +262,422 @@ sections Changes after the core was drawn and Sizing tool) was changed to the fi
        series capacitance; the iq row of R5 at ff_hot, compared term by term
      - model covered now; the comparison by a later part (load bench)
 
+Third round of the plan's review
+--------------------------------
+
+After the oscillator and the phase generator were drawn, their supply current was measured on
+the extracted cells at 27.7 uA at tt and 10 uA (an efficiency of 34.3%) and 27.3 uA at ff_hot,
+1.95 V and no load. The plan (*kulpumpsizer architecture*) gained the section Changes after the
+phase generator was drawn, which holds the fixes below. One more reader with no part in the plan
+read the specification, the plan and the manual pages of the built cells (:doc:`oscillator` and
+:doc:`phases`), and ran five short ngspice runs of the schematic core from ideal four-phase
+sources (3.5 MHz, 8 ns steps, 33 pF and 10 uA on VNEG). These rows are the third round of
+*Design review of the negpump plan* and keep its ids. The source lists three more findings
+under Minor without ids, and they are given T6 to T8 here. It names no test for those three,
+so their rows name the check that the fix calls for. The status column names the open issue
+that will bring each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 22 22 20 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - T1
+     - A switched p-well with cross-coupled N-gate clamps holds the N switches off
+     - serious
+     - With each clamp referenced to the well of its own switch, the well of MNA follows NA to
+       -1.67 V in the A half while the other well stays near VNEG. MCNA then pins GNA to the
+       well and MNA has 0 V of gate drive. VNEG reached -0.105 V after 1 us and -0.47 V after
+       3 us at tt, against -1.61 V and -1.726 V for the present core, and the drain-to-well
+       junction lagged by up to 0.79 V (with a 0.1 pF well and 0.5 um selectors assumed).
+     - A switched-well scheme references both N-gate clamps to one low node that follows the
+       lowest of NA, NB and VNEG, and sizes the well selectors against the capacitance of the
+       well. Otherwise the scheme is dropped.
+     - start-up bench from VNEG at 0 V at every corner and re-enable from -1.5 V on the
+       candidate core, with t90 reported
+     - not covered yet, by Start-up protection
+   * - T2
+     - An N-side scheme alone leaves the P side forward-biased and overstressed
+     - serious
+     - On each rising plate edge NA is pushed above VSS by the charge it has just shared with
+       VNEG. In the second period NA reached +0.70 V at tt and +0.73 V with ff models at
+       1.95 V, with 2.10 and 2.22 V from gate to drain of MPA and GNA - NA at 1.95 and
+       2.06 V. This lasts until VNEG passes about -1.5 V, and it recurs on every period of a
+       short.
+     - The plate soft start is kept, or an equal P-side measure (the n-well of MPA and MPB
+       following the higher of NA and VSS) is added to whichever N-side scheme is chosen. The
+       choice is made on the short bench as well as at start-up.
+     - start-up, short and re-enable benches at ff_cold and ff_hot at 1.95 V for each scheme,
+       with forward_max_v covering the MPA and MPB drains and stress_max_v covering the gate
+       to drain of MPA
+     - not covered yet, by Start-up protection
+   * - T3
+     - Compact logic halves the delay step and the gap with it
+     - serious
+     - The hand formula of :doc:`phases`, which reproduces its 7.8, 14.3 and 5.3 ns steps,
+       gives 2.5 to 2.7 ns at ff_hot and about 3.8 ns at tt with the wiring at twice the
+       devices (C_slow 8.7 fF and C_square 6.0 fF against 14.8 and 22 fF). The least gap,
+       which is one step minus about 0.9 ns of plate-driver delay, falls to 1.2 to 1.4 ns at
+       ff_hot and 0.9 to 1.1 ns at ff_cold, and a non-overlapping final stage adds one more
+       gate delay.
+     - The delay step is re-sized in the same change (by the length of the bias stack or an
+       explicit load on the slow nodes), with a hand figure of at least 2 ns least gap at
+       ff_cold on the compact capacitances. The plate-edge rule uses the new step.
+     - phases bench on the extracted compact cell at ff_cold and ff_hot at 1.62 and 1.95 V
+       with the 0.5 ns step, and a test that holds the hand step to the code
+     - not covered yet, by Compact phase generator
+   * - T4
+     - A measured overhead cannot follow the sizer's own choices
+     - serious
+     - The clock of the oscillator at a corner is fixed by its drawn resistor, so a second
+       frequency needs a second drawn cell, and a candidate with another driver width or
+       resistor length has no measured figure. The sizer would either budget it or loop
+       through size, draw, extract and measure, a loop that already hunted between two
+       resistor values. The 10% check against the phases bench needs 20 runs of about
+       6 minutes.
+     - The overhead is characterised per unit, as charge per period per um of final-stage
+       width from cells drawn at two widths, the oscillator at two resistor lengths and the
+       fixed logic apart. The widths are frozen before the final measurement, and ``predict``
+       is held to idd_ua of the load bench at one point in CI and at the others outside CI.
+     - a unit test in which the sizer fails when the device table lacks the chosen width, and
+       ``predict`` against idd_ua of the extracted top cell at tt, 1.8 V and 10 uA and at
+       ff_hot, 1.95 V and no load
+     - covered now by Drive power measured for the extracted oscillator, phase generator and
+       core: the sizer's refusal of a plate width outside the table (test_sizing) and of
+       missing or garbled overhead rows (test_overhead), and the rows predict_idd_load and
+       predict_idd_idle on the supply bench; against the top cell's load bench by Top cell
+   * - T5
+     - The CI budget and the load window are too short
+     - serious
+     - The 470 load runs at 12 s take 94 minutes of one core, and the top cell's own checks
+       and about 30 transient runs add about 60 more, about 80 minutes on 2 cores. The
+       present speed is about 60 s a simulated microsecond at the 0.5 ns step, so two ss_cold
+       periods take about 51 s, and 4,000 resistors bring it to about 13 s at best. At ss_cold
+       an error in VNEG shrinks to 0.41 of itself each period (CA 15.9 pF against Cout
+       28.6 pF). Over a two-period window 83% of the starting error then shows as ripple, and
+       a starting error of 8 to 17 mV fails the 50 mV row.
+     - Every bench is counted in the budget. The load bench measures five periods after the
+       .ic and fails a run whose VNEG drifts by more than 5% of the drop in its window, as the
+       fit bench does. vout_mc and gap_mc share their runs at 1.62 V, and the 2-core figure is
+       recorded plainly where it exceeds 60 minutes.
+     - one timed extracted load run at ss_cold and one whole ``signoff run`` on 2 cores once
+       the top cell exists, and the load bench run once with its .ic 15 mV off, which the
+       settling check must fail
+     - not covered yet, by Top cell
+   * - T6
+     - The edge figure is only a lower bound on the width of the final plate stage
+     - minor
+     - Sizing the final plate stage no larger than its edge needs gives devices of about 0.5
+       and 1.6 um in series with every transfer of the charge of CA. A run at ss, 125 C and
+       1.62 V moved vout_max from -1.513 to -1.453 V.
+     - The branch model counts the resistance of the plate driver, and the edge figure is
+       taken only as a lower bound on its width.
+     - a branch model test with the plate driver's resistance counted, and the vout row at
+       ss_hot and 1.62 V
+     - model covered now (test_plate_stage_is_in_series_with_every_transfer); the width chosen
+       above the edge bound and the vout row on it by Drive power cut
+   * - T7
+     - The phase generator and the oscillator are missing from the area model
+     - minor
+     - Both cells use met3 and cannot sit under the output capacitor. Placed as a strip
+       405 um long, they would push the macro past 80,000 um2.
+     - The area model counts the 13,522 um2 of the phase generator and the oscillator.
+     - area model tests with both cells counted, and the area row of the drawn top cell
+     - not covered yet, by Compact phase generator and Top cell
+   * - T8
+     - The no-load target of the macro is too low
+     - minor
+     - At ff_hot, 1.95 V and no load the oscillator, the final plate stage and the bottom
+       plates alone take about 9.7 uA.
+     - The no-load target for the macro is 14 uA, not 12 uA.
+     - iq row at ff_hot and 1.95 V, held to the 14 uA target
+     - not covered yet, by Drive power cut
+
+Review of the drive-power measurement
+-------------------------------------
+
+The drive-power change splits the supply of negpump_phases with the VDDP port, measures the
+oscillator and the phase generator per unit on extracted variants, and lets the sizer and
+``predict`` use those figures. A helper that did not write it searched for concrete cases in which the method or the
+code gives a wrong answer. The diff and the new files were read, with the committed overhead
+table, the logs of the overhead runs behind it, the post logs of the change's own supply runs
+in the build folder (30 points, of which 28 gave figures) and the waveforms of four of them.
+test_overhead and test_supply were run (44 passed). The figures below come from short Python
+calculations on the committed design and tables and from two ngspice runs of one core each,
+which are not kept in the repository. The first is the supply testbench at ss_cold, 1.8 V and
+10 uA, run for 4 us instead of 2.6 us. The second is the overhead deck of the 20 um variant at
+ss_cold and 1.62 V, clocked at 2.35 MHz instead of 4 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 22 22 20 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - D1
+     - The plate stage's nfet width costs nothing in the prediction
+     - serious
+     - ``Evaluator.overhead`` charges the last plate stage by its pfet width alone and assumes
+       nfets half as wide, but ``Candidate.plate_n_um`` and plate_driver.n_um of the design
+       file take any width. At tt, 1.8 V and 10 uA, raising plate_n_um from 10 to 20 um with
+       the pfet at 20 um lowers the transfer resistance from 679 to 612 Ohm and leaves the
+       supply current at 27.575 uA. The added gates of the hold nfets and the added drains of
+       the hold and rail nfets switch about 0.12 pC a period (2.18 fF/um of gate and
+       0.54 fF/um of junction at tt), which is 0.41 uA at 3.5 MHz.
+     - A candidate or design whose plate nfet width is not half its pfet width is refused
+       until a variant with another ratio is measured. This must be in place before the
+       sizer varies the stage.
+     - a unit test in which a candidate with plate_n_um equal to plate_p_um fails as outside
+       the device table
+     - covered now (test_plate_nfet_off_the_measured_ratio_is_refused): the sizer refuses
+       a plate nfet that is not 0.5 of the pfet width, the ratio of the measured variants
+   * - D2
+     - A stale overhead table is not detected
+     - serious
+     - The ``overhead`` target depends only on the setup, and the table's header names its
+       sources without a digest. A change to ``phases.circuit`` or ``oscillator.circuit``
+       (a delay step's load, a logic width, the compact layout) leaves the table as it is.
+       ``characterise`` copies the same rows into the committed and the rebuilt device
+       table, so signoff's rebuilt check still passes. Only the two predict rows can see the
+       change, and only when it moves the total by 10%, which is 2.8 uA at tt and 10 uA,
+       twice the 1.3 uA of the whole last plate stage.
+     - The table's header carries a digest of the four variants' netlists, and
+       ``characterise.overhead_rows`` refuses a table whose digest differs from the present
+       code and names ``make overhead``.
+     - a unit test that changes one device of ``phases.circuit`` and expects the committed
+       table to be refused
+     - covered now (test_digest_follows_a_changed_plate_stage,
+       test_table_of_other_circuits_fails, test_committed_table_matches_the_present_circuits):
+       the table carries a digest of the variants' schematic netlists and characterise
+       refuses another; a change of the layout alone is still not seen
+   * - D3
+     - The plate stage's charge is not linear in its width
+     - minor
+     - From 10 to 20 um the VDDP current of the overhead runs at 4 MHz rises by 0.253, 0.243
+       and 0.206 uA at tt and 1.62, 1.8 and 1.95 V, so it falls while VDD rises. At ff_hot it
+       rises by 0.257, 0.526 and 0.771 uA. The VDD share of the same step grows smoothly
+       (0.426 to 0.528 uA at tt). The VDDP share is mostly current through the pull-up and
+       the low side while both conduct, and it depends on how fast the fixed 2 / 4 um stages
+       drive a 10 or a 20 um gate. It is not a capacitance. Predicted from 1.62 and 1.95 V,
+       the figure at 1.8 V is 17.7% high at ff_cold. The committed design sits at 20 um,
+       where the prediction equals the wide variant's run, so it is not affected. A width
+       in between gets the chord of a curve that two widths cannot show.
+     - A third width (15 um) is measured at ff_cold and ff_hot at 1.95 V and the chord is
+       held to it, or the sizer chooses only widths that were drawn and measured.
+     - overhead runs of a 15 um variant at ff_cold and ff_hot and 1.95 V, within 5% of the
+       chord's plate-stage charge
+     - not covered yet; the sizer chooses only between the two measured widths (10 and
+       20 um), and the item stands in the open list (kulpumpsizer:case:plate_linearity)
+   * - D4
+     - The prediction's error carries the oscillator's clock error
+     - minor
+     - ``supply_post`` compares the bench with ``predict`` at the predicted clock. Over the 28
+       points the printed idd_error_pct reaches 4.00%, and at each bench's measured clock the
+       same prediction is within 1.19%. At ss_hot, 1.95 V and no load the clock is 3.478 MHz
+       against 3.621 MHz predicted, and 4.00% becomes 0.65%. At ff_hot, 1.95 V and no load,
+       the CI point of predict_idd_idle, 2.72% becomes 0.89%. A 10% limit on the mixed figure
+       lets an overhead error of several percent pass whenever the clock's error has the
+       opposite sign.
+     - A second figure is printed at the bench's clock (``Evaluator.figures`` with the freq
+       from ``measure.supply``). predict_idd_load and predict_idd_idle are held to it with a
+       3% limit, and the clock is left to the oscillator's rows.
+     - a test_supply case with a synthetic run whose clock differs from the predicted one,
+       and the two predict rows on the new figure
+     - covered now (test_prediction_at_the_bench_clock): the bench prints
+       idd_error_at_clock_pct, and the rows overhead_idd_load and overhead_idd_idle hold it
+       within 3% at the two CI points beside the 10% rows on idd_error_pct
+   * - D5
+     - The running start is too short at the slow corners at 1.8 V
+     - minor
+     - A run lasts 2.6 us above 1.7 V whatever the clock, and VNEG starts 9 kOhm times the
+       load above -VDD. At ss_cold and 1.8 V the clock is 2.96 MHz, so the five-period
+       window starts in the second period (0.59 us). VNEG starts at -1.710 V and settles at
+       -1.6875 V on the rising edge, and its error halves every period. Both of the change's
+       runs at this point fail, with 12.1 mV of drift against 5.2 mV allowed at 10 uA and
+       1.4 mV against the 1 mV floor at no load. The same deck run for 4 us drifts 0.39 mV
+       and gives 24.31 uA and 38.71%. The 2.6 us window would have given about 23.9 uA,
+       1.8% low.
+     - The run length is set in clock periods rather than by the supply (4 us at every
+       supply costs about half as much run time again at 1.8 and 1.95 V). VNEG starts at
+       predict's mean output for the point, passed in as a parameter.
+     - supply testbench at ss_cold and ss_hot and 1.8 V, with and without load
+     - not covered yet; ss_cold at 1.8 V was run for 4 us for the manual, and the item stands
+       in the open list (kulpumpsizer:case:supply_length)
+   * - D6
+     - The settling check is judged in volts rather than in current
+     - minor
+     - At ss_cold, 1.8 V and no load, 1.4 mV of drift over the 1.69 us window on 40 pF
+       stands for 33 nA, 0.23% of the 14.3 uA supply current, yet the 1 mV floor fails the
+       run. At ss_cold, 1.62 V and 10 uA the run passes with 4.91 mV against 6.7 mV
+       allowed, while the supply current of each period still rises from 19.71 to
+       20.01 uA across the window. The 19.91 uA it reports is about 0.7% below the
+       settled value, and its 46.04% efficiency is high by about as much.
+     - The drift is converted to the current it stands for (40 pF times the drift over the
+       window) and held to 0.5% of the supply current. The change of the supply current
+       between the first and the last period of the window is checked as well.
+     - test_supply cases of a supply current that still settles under a flat VNEG, and of a
+       drift just inside and just past the new bound
+     - not covered yet; the item stands in the open list (kulpumpsizer:case:supply_settle)
+
+These cases did not break the change. The charge a period does not depend on the clock. The
+20 um variant at ss_cold and 1.62 V took 2.7711 pC a period at 4 MHz and 2.7725 pC at
+2.35 MHz, 0.05% apart, and the supply runs between 2.35 and 4.32 MHz agree with the
+prediction at their own clock within 1.19%. Predicted from the other two supplies, the figure
+at 1.8 V is within 0.8% for the logic's charge, 4.5% for the oscillator's current and 5.2% for
+the static current, and the sizer interpolates only with ``--vdd-min`` or ``--vdd-max``. No
+term is counted twice. The shifter loads of the overhead runs are taken out of the logic's
+charge and the model's series term adds the real ones, and the 5.7 fF of wiring from the four
+shifter nets to VSS in the extracted core, left out of both, is worth about 0.04 uA. The
+oscillator's current from the table is within 1.4% of the bench's at every point. Clocks
+below 2.5 and above 4.75 MHz need a resistor outside 4 to 8 um and are refused, but the clock
+window admits only 3.25 and 3.5 MHz, so no candidate is lost. Not run: mismatch, a third
+plate width, and the leakage of the core at temperatures between the corners.
+
+Review of the first drive-power cut
+-----------------------------------
+
+The first drive-power cut clocks the four registers of negpump_phases from the cell's one pair
+of clock inverters, orders the layout's device groups by ``phases.placement``, and lets the
+sizer choose the last plate stage at 10 or 20 um. A helper that did not write it searched for concrete cases in which
+the registers, the phase timing, the placement or the sizer's choice fail. The diff was read
+with the row generator, the sizer and the overhead runs. The extracted netlists of the cell
+before the change (the copy used by the supply runs) and after it (the overhead variants at 10
+and 20 um) were compared net by net, with each net's wiring summed over every extracted
+capacitor on it. test_phases passed (24 tests). test_sizing failed once in
+test_size_gives_the_committed_design, where the sizer chose 5 / 10 um against the 10 / 20 um of
+the design file, and passed (32 tests) after the design file in the work tree was rewritten to
+5 / 10 um while the review ran. Short Python calculations drew the cell in memory for five group
+orders, ran the placement from 20 shuffled orders and timed the sizer with one and with both
+plate widths. Three ngspice runs of one core each, which are not kept in the repository, used
+the schematic netlist with each net's extracted wiring added as one capacitor to VSS. Every run
+held five copies of the cell: before the change, after it at 20 um and at 10 um, and after it
+at 20 um with the wiring of CLOCK_B and CLOCK_I doubled and tripled. The decks follow the
+overhead runs (ideal 4 MHz clock with 0.2 ns edges, HOLD high, VSR at VSS, 0.5 pF on each plate,
+0.1 pF on each shifter input, the same initial conditions) with a 0.1 ns step. The run at tt and
+1.8 V kept EN high. The runs at ff_cold and 1.95 V and at ss_cold and 1.62 V took EN low 30 ns
+after the fourth rising clock edge, so the disable was run as well. A switch is taken as on or
+off where its shifter input crosses VDD / 2, so the gaps below compare the copies with each
+other and not with the bench's figures on the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 22 22 20 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - E1
+     - The placement shortens the A side's delay steps and with them the gaps
+     - serious
+     - The new layout takes the wiring of LATE_A from 32.2 to 17.7 fF, LATER_A from 18.3 to
+       12.0 fF and HALF_A from 31.5 to 15.2 fF, while LATE_B and LATER_B go from 27.2 and
+       25.1 fF to 21.6 and 18.8 fF. At ff_cold and 1.95 V the first A step on a falling
+       request shortened from 5.44 to 3.96 ns. The least gap at the generator's outputs fell
+       from 5.60 to 4.01 ns (4.05 ns at 10 um), and the least one is now switch off to plate
+       10% at the start of the B half. At tt it fell from 8.48 to 6.43 ns and at ss_cold from
+       16.01 to 14.27 ns. If the bench on the core moves as the outputs do, its least gap at
+       ff_cold goes from 3.45 ns to about 2.7 ns against the 2 ns that the buffer is sized
+       for. The gap table, the capacitances of the hand calculation and the cell size in
+       *Phase generator* still describe the earlier layout.
+     - The phases bench is run on the extracted cell at 10 um at the five corners, and the
+       manual's tables and hand calculation are taken from it. Should the least gap fall
+       under 2 ns, the delay step's gate load is raised, so that a step depends less on the
+       placement's wiring.
+     - phases_gap row on the cell as it will be built, at all five corners
+     - covered now: the phases bench on the extracted cell with the 10 um stage at every
+       corner from both starting levels gave 2.88 ns at ff_cold at least (:doc:`phases`,
+       section Results), and the manual's tables were taken again
+   * - E2
+     - The register loads widen the clock skew, and the B half's gaps pay for it
+     - minor
+     - HALFAN takes CLOCK_I while HALFBN and PREN take CLOCK_B, so the skew of CLKI sets when
+       the A and B requests move. The change puts 16 register gates and about 20 fF more
+       wiring on each of these nets (18 and 22 gates against 8 and 8), and each is still
+       driven by one minimum inverter. CLOCK_I now rises in 2.33 ns from 10 to 90% at
+       ff_cold, 2.93 ns at tt and 4.44 ns at ss_cold (1.71, 2.17 and 3.27 ns before). The
+       skew at the falling clock edge grew from 0.61 to 0.83 ns at ff_cold and from 1.66 to
+       2.25 ns at ss_cold. At the start of the B half the switches turn off from CLOCK_I and
+       TB starts from CLOCK_B, so both gaps of that edge lose the skew. With the clock wiring
+       doubled and tripled, the skew at ss_cold rose to 4.26 and 6.26 ns and the plate 90% to
+       switch on gap fell from 16.97 to 14.97 and 12.91 ns. At ff_cold the switch off to plate
+       10% gap fell from 4.01 to 3.92 and 2.95 ns.
+     - The registers get their own pair of clock inverters from CLK, four devices in place of
+       the sixteen removed, so that CLKB and CLKI drive only HALFAN, HALFBN, PREN and each
+       other. Until then every gate added to CLOCK_B or CLOCK_I is counted against the gap.
+     - phases_gap row at ss_cold and ff_cold, with the bench also printing the skew from
+       CLOCK_B to CLOCK_I
+     - not covered yet; the least gap on the extracted cell is 2.88 ns or more at every
+       corner with the shared clocks, so the extra pair was not added
+   * - E3
+     - The placement's result depends on the builders' order, and its cost does not see the
+       channel
+     - minor
+     - From 20 shuffled group orders the search ends in 18 different orders with costs from
+       436.9 to 632.4 (median 514.0), against 512.4 from the circuit's order and 678.5 for the
+       plain order. Adding or moving one builder call can therefore redraw the whole cell,
+       delay nodes included. Drawn in memory, the circuit's order gives 385.9 by 27.9 um with
+       25 channel lines (10,760 um2) and the plain order 387.6 by 29.4 um with 28 lines
+       (11,387 um2), so the saving is in the channel height, which the cost does not hold. The
+       order of cost 436.9 draws 10,732 um2 with 25 lines, one of cost 514.0 draws 10,681 um2
+       with 27 lines and one of cost 632.4 draws 11,487 um2 with 28 lines.
+     - The search starts from a few fixed orders (the circuit's, its reverse and the order of
+       signal flow) and keeps the best. The largest number of tracks over any point of the
+       channel is added to the cost, so that wiring and area are judged together.
+     - a unit test in which the placement from the reversed circuit order ends within 5% of
+       the cost from the circuit's order with no more channel lines
+     - not covered yet
+   * - E4
+     - RUNA's reversed clock order is an unwritten timing exception
+     - minor
+     - RUNA is clocked on CLOCK_B, the leading net, while its output gates HALFAN with
+       CLOCK_I, which falls one loaded inverter later. The comment in ``phases.circuit`` says
+       that RUN_A changes while its gate input is low, which now holds only because the
+       register's NOR output rises more slowly than CLKI switches. At the precharge edge RUN_A
+       crossed VDD / 2 1.23 ns after CLOCK_I at ff_cold, 1.56 ns at tt and 2.69 ns at ss_cold,
+       against 2.34, 3.07 and 5.26 ns before the change. No pulse reached HALF_A.
+     - The comment at RUNA states that RUN_A must stay slower than CLKI, and that a faster
+       register or more load on CLOCK_I breaks the precharge edge.
+     - an enable run on the extracted cell at ff_cold and 1.95 V that fails on any pulse of
+       HALF_A above VDD / 2 before the first A half
+     - covered now by the comment in ``phases.circuit``
+
+Several suspected failures did not occur. No register took its input on a wrong edge at tt,
+ff_cold or ss_cold, on the enable or on the disable, even with the clock wiring tripled (a skew
+of up to 8.12 ns at ss_cold). At the disable the SYNC2 master, which holds SYNC_1 while SYNC1
+changes on the same edge, dipped by 0.12 V at ff_cold (0.25 and 0.32 V with the wiring doubled
+and tripled, none before the change) and its keeper restored it. RUN_B never moved on a falling
+clock edge. The resistance of the two clock nets is negligible, because the Elmore delay from
+each inverter to its farthest gate is under 0.08 ns. The first A half after the precharge, whose
+switch-off comes from PRE, a net that the cost counts as quiet, kept a larger gap than the
+steady periods (6.33 ns at ff_cold against 5.97 ns). With the committed limits and device table
+the sizer now chooses 5 / 10 um, with a predicted efficiency of 35.5% against 34.7% at tt and an
+output within 2 mV of the 20 um stage at every corner and supply. The 10 um stage shortens the
+gaps at ff_cold by at most 0.24 ns. At ss_cold it shortens the B half's plate 90% to switch on
+gap by 2.15 ns (to 14.82 ns), where the gaps are largest, and its plate edges into 0.5 pF take
+twice as long (TB rises in 1.05 against 0.55 ns at ff_cold). The run of TA out to the cell edge
+raised its wiring from 43.0 to 55.8 fF and the resistance from its pin to the driver's terminals
+from 51 to 74 Ohm, and VSR and VDDP gained 6 and 5 Ohm. Against a charge-path resistance of
+1,054 to 1,365 Ohm at tt, 28 Ohm more in both paths moves the predicted output at 1.62 V by 0.1
+mV. The placement is deterministic, giving the same order under three hash seeds and for both
+plate widths, and it takes 0.20 s. The sizer's search has twice as many candidates (87,516) and
+took 50.0 s against 23.8 s, which is acceptable. Not run: the extracted cell, the core,
+mismatch, ss_hot and ff_hot, and EN at a half-period boundary.
+
 Second review
 -------------
 

@@ -69,10 +69,13 @@ parasitic once a period and a constant P_cont. ``model.Pump`` takes the parasiti
      - C_c C_g / (C_c + C_g) VDD^2 for each, because the coupling capacitor is in series with
        the gate (finding M2)
    * - drivers and the clocked logic
-     - their gate and junction capacitance, VDD^2
+     - the measured charge a period of the phase generator's fixed logic and of its last plate
+       stages, times VDD (design/overhead.csv); the fit bench's first-cut inverters take
+       their gate and junction capacitance, VDD^2
 
 E_C-C of the paper is the bottom-plate and coupling terms, and E_C-MOS the top-plate, shifter
-and driver terms. P_cont holds the oscillator's bias and the leakage. The efficiency rises with
+and driver terms. P_cont holds the oscillator's measured current, the phase generator's
+measured static current and the leakage of the core's switches and clamps. The efficiency rises with
 f while the drop falls and sinks again once the switched terms dominate, so
 ``model.optimum_frequency`` finds an interior optimum with scipy.optimize.minimize_scalar on a
 log scale. It fails when the search ends at a bound, and a test holds the efficiency at half
@@ -215,9 +218,14 @@ input for the tests of finding S4. The plan's clock window holds every corner be
      - 1.25 times the load
 
 The switch resistances come from the table at the gate drive that the coupling ratio gives, in
-series with the last stage of the first-cut plate driver (10 um nfet, 20 um pfet). The dead
-time is 20 ns a half period. The oscillator's supply current comes from its equations, and the
-phase generator, not built yet, is budgeted as 0.16 pF switched each period.
+series with the last stage of the plate driver. The sizer chooses that stage's pfet from the two
+widths at which its charge was measured (10 and 20 um, with the nfet at half), because its
+charge is not linear in the width at the fast corners (review finding D3), and writes it to the
+design file. The dead time is 20 ns a half period. The oscillator's and the phase generator's supply
+currents are measured on extracted variants (section Measured overhead), and a candidate whose
+resistor length, plate-stage width or supply lies outside the measured range is refused. When
+no candidate meets the efficiency and no-load rows with that overhead, the sizer chooses the
+least area that meets every other row and lists the two rows as unmet in its report.
 
 The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv as committed:
 
@@ -238,6 +246,8 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
      - 7.5 by 7.5 um
    * - CNA, CNB
      - 3.5 by 3.5 um
+   * - last plate stage
+     - 5 / 10 um (nfet / pfet) at L 0.3 um
    * - clock
      - 3.5 MHz at tt, a 3-stage ring with a 5.5 um bias resistor
    * - macro area
@@ -257,85 +267,91 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
    * - tt
      - 1.62
      - 2.97
-     - -1.514
-     - -1.531
-     - 27.8
-     - 6.2
+     - -1.513
+     - -1.529
+     - 26.8
+     - 10.9
      - 21.6
    * - tt
      - 1.95
      - 3.90
      - -1.866
-     - -1.880
-     - 21.9
-     - 9.8
+     - -1.879
+     - 21.0
+     - 18.3
      - 28.3
    * - ss_cold
      - 1.62
      - 2.29
-     - -1.470
-     - -1.495
-     - 43.3
-     - 4.7
+     - -1.469
+     - -1.494
+     - 42.4
+     - 8.3
      - 14.7
    * - ss_cold
      - 1.95
      - 3.35
      - -1.843
-     - -1.861
-     - 30.4
-     - 8.3
+     - -1.860
+     - 29.5
+     - 15.2
      - 21.6
    * - ss_hot
      - 1.62
      - 2.89
-     - -1.497
-     - -1.515
-     - 30.0
-     - 6.1
+     - -1.495
+     - -1.513
+     - 28.9
+     - 11.0
      - 18.6
    * - ss_hot
      - 1.95
      - 3.62
-     - -1.849
-     - -1.864
-     - 25.1
-     - 9.2
+     - -1.848
+     - -1.863
+     - 24.0
+     - 17.6
      - 23.3
    * - ff_cold
      - 1.62
      - 2.92
-     - -1.525
-     - -1.540
-     - 26.4
-     - 6.1
+     - -1.524
+     - -1.539
+     - 25.6
+     - 10.6
      - 23.8
    * - ff_cold
      - 1.95
      - 4.05
      - -1.878
-     - -1.890
-     - 19.4
-     - 10.2
+     - -1.889
+     - 18.9
+     - 19.0
      - 33.1
    * - ff_hot
      - 1.62
      - 3.66
-     - -1.540
-     - -1.552
-     - 18.2
-     - 7.8
+     - -1.538
+     - -1.549
+     - 17.1
+     - 14.6
      - 29.8
    * - ff_hot
      - 1.95
      - 4.42
-     - -1.882
-     - -1.892
-     - 15.7
-     - 11.3
+     - -1.881
+     - -1.890
+     - 14.7
+     - 22.9
      - 36.1
 
-The predicted efficiency at tt and 1.8 V is 52.7%. The drop-out load is the largest load that
+With the measured overhead of the first cut (section Measured overhead) the predicted efficiency
+at tt and 1.8 V is 38.7%, and the no-load current passes the iq row's 20 uA less its 15%
+margin at 1.95 V at ss_hot, tt, ff_cold and ff_hot (22.9 uA at worst), so no candidate of the
+grid meets the iq row. The sizer then chooses the least area that meets every other row, which
+is the design it chose with the budgeted overhead but with the 10 um plate stage, and its
+report lists the four unmet points. Before the cut the efficiency was 34.7% and the no-load
+current 27.4 uA at worst. The drop-out load is the largest load that
 starts while soft start holds the plates at the least offset, and the datasheet states it as
 the load at which the pump drops out. The stretch row at 20 uA is met at tt and at the fast
 corners (-1.41 V at worst) and not at ss_cold and ss_hot at 1.62 V, where the drop-out loads
@@ -346,11 +362,12 @@ chose 10 units where it chose 12 with the input spread.
 
 ``--load-ua`` sizes for another load and ``--vdd-min`` with ``--vdd-max`` for another supply
 range in one command. ``--pareto`` prints the front of area against efficiency at tt among the
-candidates that meet every other row. For this specification it holds two points: the chosen
-design (56,599 um2, 52.7%) and one with two more output units at 3.25 MHz (58,509 um2, 54.3%),
-where the lower clock saves switching and bias current and the larger output capacitor keeps
-the ripple. Every other larger candidate switches more bottom-plate and gate charge than it
-saves in drop.
+candidates that meet every other row, or every row but efficiency and iq when none meets iq, as
+now. With the measured overhead it holds two points: the chosen design (56,599 um2, 38.7%)
+and one with two more output units at 3.25 MHz (58,509 um2, 40.2%), where the lower clock
+saves logic, plate and bias current and the larger output capacitor keeps the ripple. The
+second still fails iq. Every other larger candidate switches more bottom-plate and gate charge
+than it saves in drop.
 
 .. figure:: model_efficiency.png
 
@@ -358,6 +375,165 @@ saves in drop.
    swing, written by ``make plots`` (``python3 -m kulpumpsizer plot``). The optimum of equation
    (6) is below the chosen clock, which is set by the drop, ripple and drop-out rows at the slow
    corners and by the clock window, not by efficiency.
+
+Measured overhead
+-----------------
+
+``python3 -m kulpumpsizer overhead`` (``make overhead``, outside CI) draws negpump_phases with
+its last plate stage at 5 / 10 and 10 / 20 um (nfet / pfet) and negpump_osc with its bias
+resistor at 4 and 8 um long, extracts each variant with ``signoff extract`` into
+build/overhead, and simulates each at every corner and at 1.62, 1.8 and 1.95 V, 60 runs in all.
+The phase generator runs from an ideal 4 MHz clock with 0.5 pF on each plate and 0.1 pF on each
+shifter output, and those known loads are subtracted as C VDD a period. Its static current is
+the mean from 150 to 300 ns, before the clock starts, and its running current the mean over four
+periods after five. The charge a period at the two widths gives a line: its slope is the last
+plate stage's charge per um of pfet width (the stage's nfets are half as wide), and its value at
+zero width is the charge of the fixed logic, which holds the registers, delay steps, bias,
+earlier driver stages and shifter drivers. The oscillator's current at the two lengths gives a
+line in 1/L. ``characterise`` copies the rows into design/devices.csv beside the device rows.
+
+``sizing.Evaluator.overhead`` takes the logic's static current plus the oscillator's current at
+the candidate's resistor length as the constant current, and the logic's charge plus the plate
+stage's charge per um times the candidate's pfet width as the charge a period, which the clock
+turns into current. Between the supplies each figure is linear in VDD. A candidate with its
+plate stage outside 10 to 20 um, its resistor outside 4 to 8 um or a supply outside 1.62 to
+1.95 V is refused, not estimated. Only the core's switches and clamps add leakage from the
+device table, because the measured static current already holds the phase generator's.
+
+.. list-table:: Overhead per unit, from design/overhead.csv (``make overhead`` of the first drive-power cut, 60 runs in 18 minutes with eight at once on 8 cores)
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - oscillator at L 4 um (uA)
+     - oscillator at L 8 um (uA)
+     - logic static (uA)
+     - logic charge a period (pC)
+     - plate stage charge a period (fC/um)
+   * - tt
+     - 1.62
+     - 2.28
+     - 1.18
+     - 0.43
+     - 1.91
+     - 18.5
+   * - tt
+     - 1.8
+     - 3.18
+     - 1.68
+     - 0.68
+     - 2.18
+     - 19.4
+   * - tt
+     - 1.95
+     - 4.07
+     - 2.21
+     - 0.92
+     - 2.41
+     - 22.2
+   * - ss_cold
+     - 1.62
+     - 1.68
+     - 0.83
+     - 0.39
+     - 1.87
+     - 17.6
+   * - ss_cold
+     - 1.8
+     - 2.45
+     - 1.22
+     - 0.64
+     - 2.10
+     - 19.4
+   * - ss_cold
+     - 1.95
+     - 3.21
+     - 1.65
+     - 0.91
+     - 2.31
+     - 20.5
+   * - ss_hot
+     - 1.62
+     - 2.41
+     - 1.30
+     - 0.39
+     - 1.99
+     - 18.4
+   * - ss_hot
+     - 1.8
+     - 3.21
+     - 1.80
+     - 0.57
+     - 2.27
+     - 19.5
+   * - ss_hot
+     - 1.95
+     - 3.97
+     - 2.30
+     - 0.76
+     - 2.52
+     - 23.9
+   * - ff_cold
+     - 1.62
+     - 2.14
+     - 1.09
+     - 0.47
+     - 1.90
+     - 17.0
+   * - ff_cold
+     - 1.8
+     - 3.13
+     - 1.60
+     - 0.79
+     - 2.16
+     - 17.8
+   * - ff_cold
+     - 1.95
+     - 4.16
+     - 2.17
+     - 1.11
+     - 2.40
+     - 20.1
+   * - ff_hot
+     - 1.62
+     - 3.25
+     - 1.78
+     - 0.60
+     - 2.10
+     - 17.7
+   * - ff_hot
+     - 1.8
+     - 4.35
+     - 2.47
+     - 0.84
+     - 2.41
+     - 19.8
+   * - ff_hot
+     - 1.95
+     - 5.40
+     - 3.15
+     - 1.08
+     - 2.66
+     - 28.0
+
+At tt and 1.8 V the logic's 2.18 pC a period is the charge of 1.21 pF, 7.6 uA at 3.5 MHz, and
+the last plate stage at 10 um takes 0.19 pC, 0.68 uA. Before the first cut of the drive power
+(the registers' own clock inverters and the circuit's order of placement) the logic took
+2.82 pC, 9.9 uA at 3.5 MHz, and the issue's schematic split had put 10.1 uA into it. The
+logic's charge rises by 26% from 1.62 to 1.95 V at tt, a little faster than VDD (20%).
+Current straight through gates on slow edges would do that, but the runs do not split the
+logic's charge by part.
+
+``kulpumpsizer predict`` with these figures gives the supply current of the extracted
+oscillator, phase generator and core within 4.1% of the supply bench at every corner, at 1.62,
+1.8 and 1.95 V and with 0 and 10 uA (:doc:`phases`, section Supply current, 30 runs of the
+first drive-power cut). The worst point is ss_hot at 1.95 V with no load (17.58 against
+16.89 uA). Most of that error is the oscillator's clock: at each run's own clock the bench
+prints the prediction's error as idd_error_at_clock_pct, and it is within 1.0% at every point.
+Before the cut the same comparison gave 4.0% and 1.2%. In CI the rows predict_idd_load (tt,
+1.8 V, 10 uA) and predict_idd_idle (ff_hot, 1.95 V, no load) hold the error within 10%, and
+overhead_idd_load and overhead_idd_idle hold the error at the bench's clock within 3% at the
+same points.
 
 Prediction
 ----------

@@ -48,6 +48,10 @@ Ports
      - input
      - high takes the plates to VSS through their own nfets instead of through VSR; held at VDD
        until the tracker is built into the cell, and it may change only while VSR is at VSS
+   * - VDDP
+     - supply
+     - source of the plate drivers' last pull-ups; the top cell joins it to VDD, and the benches
+       feed it apart to measure the plates' share of the supply current
 
 Timing
 ------
@@ -91,7 +95,7 @@ Circuit
      - content
    * - registers
      - four transmission-gate master-slave registers (sync 1, sync 2, run A, run B), cleared
-       by the power-on reset
+       by the power-on reset, all clocked from the cell's one pair of clock inverters
    * - phase delay buffer
      - two delay steps a side, each a slow current-limited inverter on a gate load followed by
        a current-limited inverter that squares its edge
@@ -101,9 +105,10 @@ Circuit
    * - power-on reset
      - a hold capacitor charged by a copy of the bias current, and an inverter with feedback
    * - plate drivers
-     - two inverters of 1 / 2 and 2 / 4 um (nfet / pfet) at L 0.3 um, then a 20 um pfet to
-       VDD, a transmission gate of a 10 um nfet and a 20 um pfet to VSR, and a 10 um nfet to
-       VSS for hold, all at L 0.3 um, with NOR and NAND gates of 2 / 4 um on the low side
+     - two inverters of 1 / 2 and 2 / 4 um (nfet / pfet) at L 0.3 um, then a last stage of a
+       pfet of width W to VDDP, a transmission gate of a W / 2 nfet and a W pfet to VSR, and a
+       W / 2 nfet to VSS for hold, all at L 0.3 um, with NOR and NAND gates of 2 / 4 um on the
+       low side; W comes from the design file (plate_driver), 10 um in the sized design
    * - shifter drivers
      - two stages of 0.42 / 0.84 and 1 / 2 um at L 0.3 um between VDD and VSS
 
@@ -119,7 +124,12 @@ phases_register, phases_limited_inverter and phases_and_or_invert. Each is drawn
 builder as the generator and passes DRC, LVS and extraction on its own. The generator itself is
 drawn flat from those devices in one pfet row and one nfet row. The long-channel bias and reset
 devices are placed at the right end, because placed first they pushed the pfet row 150 um ahead
-of the nfet row and stretched every logic net after them.
+of the nfet row and stretched every logic net after them. The other builders' groups are
+ordered by ``phases.placement``, which moves one group at a time to wherever it shortens the
+nets most, until no move helps. Each net counts by its span over the groups it joins, and a
+port's also by the run out to the nearer side. Nets that hold still while the pump runs (the
+reset, bias, hold, enable and register nets) count a tenth, so the gates that switch every
+period sit beside the gates they drive.
 
 Layout
 ------
@@ -131,15 +141,20 @@ beside the capacitor arrays.
 Results
 -------
 
-The figures come from the phases bench (benches/phases.sp) in the clean-clone .ci/run of commit
-9287dcf. The bench clocks the extracted negpump_phases from the extracted negpump_osc, so each
+The figures come from the phases bench (benches/phases.sp), ``signoff sim signoff/negpump.toml
+phases`` on the extracted cells of the first drive-power cut (shared register clocks, the new
+placement and the 10 um plate stage). The bench clocks the extracted negpump_phases from the extracted negpump_osc, so each
 corner runs at the oscillator's own frequency, and drives the extracted negpump_core with 40 pF
 and 10 uA on VNEG. VSR is tied to VSS and HOLD to VDD, so the plates go to VSS through the hold
 nfets. EN rises 50 ns
 after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 6 us. The gaps are taken
 over the last eight periods, as the four-phase timing of the plan defines them, by
 ``kulpumpsizer.measure.gaps``. A plate edge runs from its 10% to its 90% point, and ringing that
-returns to the band it left is no edge.
+returns to the band it left is no edge. A switch whose gate drive is on for 90% of the window or
+more is taken as on through it, and every gap that names it reads minus the window. Before that
+rule the copy without the delay buffer gave one run at ss_cold from 0 V that could not be judged,
+because MNA dipped once, and the planted fault was not caught (first clean-clone CI of the
+drive-power cut).
 
 .. list-table:: Least gaps over both starting levels (ns)
    :header-rows: 1
@@ -152,39 +167,41 @@ returns to the band it left is no edge.
      - least gap
    * - tt
      - 3.52
-     - 14.13
-     - 8.08
-     - 5.06
-     - 5.06
+     - 14.81
+     - 8.18
+     - 4.28
+     - 4.28
    * - ss_cold
      - 2.35
-     - 28.03
-     - 16.40
-     - 7.83
-     - 7.83
+     - 31.93
+     - 18.49
+     - 3.82
+     - 3.82
    * - ss_hot
      - 2.84
-     - 21.62
-     - 11.92
-     - 6.79
-     - 6.79
+     - 22.50
+     - 12.30
+     - 5.19
+     - 5.19
    * - ff_cold
      - 4.24
-     - 9.16
-     - 5.43
-     - 3.45
-     - 3.45
+     - 9.45
+     - 5.16
+     - 2.88
+     - 2.88
    * - ff_hot
      - 4.32
-     - 9.77
-     - 5.50
-     - 3.73
-     - 3.73
+     - 9.94
+     - 5.37
+     - 3.26
+     - 3.26
 
 The least gap is always a plate's 90% point to its pfet turning on (TB risen to MPB on), and it
-is 3.4 ns or more at every corner, against the 2 ns that the buffer is sized for and the row's
-1 ns. VNEG reaches -1.72 V at tt, -1.48 V at ss_cold and -1.89 V at ff_hot by the end of the
-runs.
+is 2.88 ns or more at every corner, against the 2 ns that the buffer is sized for and the row's
+1 ns. Before the cut, in the clean-clone .ci/run of commit 9287dcf, it was 3.45 ns at ff_cold,
+5.06 ns at tt and 7.83 ns at ss_cold. The cut shortened the wiring of the A side's delay nodes
+(review finding E1) and narrowed the plate stage, and these runs do not tell the two apart.
+VNEG reaches -1.72 V at tt, -1.48 V at ss_cold and -1.89 V at ff_hot by the end of the runs.
 
 The bench limits ngspice's time step to 0.5 ns. With the default step the gaps came out up to
 2 ns smaller than with a fine one (5.94 ns at tt against 7.64 ns at 0.5 ns and 7.85 ns at
@@ -249,10 +266,148 @@ about 55 ns at tt and the switches were on for about 20 ns of each 142 ns half p
 Supply current
 ^^^^^^^^^^^^^^
 
-The cell draws 25.4 uA at tt, 18.7 to 19.4 uA at ss_cold and 32.5 uA at ff_hot
-over the second half of the runs. Most of it is the charge of the plates, that is the pump's input current, and
-the bench does not split off the logic. The oscillator draws 1.23 uA at ss_cold, 2.37 uA at tt and
-4.15 uA at ff_hot.
+The supply bench (benches/supply.sp, post ``bench supply_post``) feeds the extracted
+negpump_osc, the logic of negpump_phases (VDD), its last plate stages (VDDP) and the extracted
+negpump_core from four sources, with 40 pF and the load on VNEG. It starts running in a B half
+period. Every register is set, VNEG is 9 kOhm times the load above -VDD, and NA, NB and the four
+switch gates sit at their B-half levels, so VNEG settles within three periods. The ring is
+started by its own enable, as on its own bench. A run lasts 4 us at 1.62 V and 2.6 us at the
+other supplies, and the figures are averages over the last five clock periods. A run whose VNEG
+at the first and last rising clock edge of the window differs by more than 5% of the drop (1 mV
+where the drop is under 20 mV) fails. The bench prints each source's current (idd_osc_ua,
+idd_logic_ua, idd_plate_ua, idd_core_ua), their sum (idd_ua), the efficiency at a load, and
+the supply current from ``kulpumpsizer predict`` with its error (idd_predicted_ua,
+idd_error_pct), and the same prediction at the run's own clock (idd_predicted_at_clock_ua,
+idd_error_at_clock_pct). The core's VDD carries no current, because the extracted core has no deep n-well
+junction.
+
+At tt, 1.8 V and 10 uA the running start gave 27.61 uA and 34.58% efficiency in 2.6 us, against
+27.63 uA and 34.56% from an idle start with the enable sequence in 5 us. These were two hand
+runs of the deck and of a copy with the idle start, on the extracted cells of the drive-power
+change with the machine loaded by other runs, and the copy is not kept. The idle start took 11.6
+minutes of one core and the running start about 4.7.
+
+The first table gives the split before the drive power was cut (the circuits of commit
+a5850b4), at every corner and supply, with no load and with 10 uA. The runs were ``signoff sim signoff/negpump.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+vdd=1.62,1.8,1.95 --at iload=0,10u`` on the extracted cells of the drive-power change, 30 runs
+with eight at once on 8 cores in 16 minutes. At ss_cold and 1.8 V the 2.6 us run is too
+short: VNEG still moved by 1.4 mV with no load and 12 mV with 10 uA over the window, more than 5%
+of the drop, and the bench failed both runs. Those two points come from a second command with
+``--corner ss_cold --at vdd=1.8 --at iload=0,10u --at stop=4u``. The core's own supply carried
+less than 0.04 nA in every run and is left out of the table. The predicted current is
+``kulpumpsizer predict`` at the bench's corner, supply and load with design/devices.csv and
+design/negpump.json as committed, and it lies within 4.0% of the bench at every point.
+
+.. csv-table:: Supply current before the cut, extracted oscillator, phase generator and core with 40 pF on VNEG
+   :header: corner, VDD (V), load (uA), clock (MHz), oscillator (uA), logic (uA), plate stage (uA), total (uA), efficiency (%), predicted (uA), error (%)
+
+   tt, 1.62, 0, 2.98, 1.70, 8.35, 2.94, 12.99, , 13.06, 0.5
+   tt, 1.62, 10, 2.98, 1.70, 8.36, 12.92, 22.97, 40.9, 23.06, 0.4
+   tt, 1.8, 0, 3.52, 2.37, 11.24, 4.05, 17.66, , 17.57, 0.5
+   tt, 1.8, 10, 3.52, 2.37, 11.21, 14.01, 27.59, 34.6, 27.57, 0.1
+   tt, 1.95, 0, 3.92, 3.05, 13.89, 5.07, 22.01, , 21.65, 1.6
+   tt, 1.95, 10, 3.92, 3.05, 13.88, 15.01, 31.94, 30.1, 31.65, 0.9
+   ss_cold, 1.62, 0, 2.35, 1.22, 6.51, 2.30, 10.04, , 9.91, 1.2
+   ss_cold, 1.62, 10, 2.35, 1.22, 6.51, 12.18, 19.91, 46.0, 19.91, 0.0
+   ss_cold, 1.8, 0, 2.96, 1.78, 9.25, 3.27, 14.31, , 14.03, 1.9
+   ss_cold, 1.8, 10, 2.96, 1.78, 9.25, 13.21, 24.25, 38.8, 24.03, 0.9
+   ss_cold, 1.95, 0, 3.44, 2.35, 11.87, 4.15, 18.36, , 18.14, 1.2
+   ss_cold, 1.95, 10, 3.44, 2.35, 11.87, 14.09, 28.31, 33.7, 28.14, 0.6
+   ss_hot, 1.62, 0, 2.84, 1.82, 8.12, 2.84, 12.78, , 13.11, 2.6
+   ss_hot, 1.62, 10, 2.84, 1.82, 8.12, 12.80, 22.74, 40.8, 23.11, 1.6
+   ss_hot, 1.8, 0, 3.22, 2.46, 10.51, 3.67, 16.63, , 17.12, 2.9
+   ss_hot, 1.8, 10, 3.22, 2.46, 10.51, 13.52, 26.49, 35.6, 27.12, 2.4
+   ss_hot, 1.95, 0, 3.48, 3.08, 12.61, 4.28, 19.97, , 20.77, 4.0
+   ss_hot, 1.95, 10, 3.48, 3.08, 12.62, 14.29, 29.99, 31.8, 30.77, 2.6
+   ff_cold, 1.62, 0, 2.99, 1.59, 8.34, 2.91, 12.84, , 12.70, 1.1
+   ff_cold, 1.62, 10, 2.99, 1.59, 8.33, 12.90, 22.82, 41.5, 22.70, 0.6
+   ff_cold, 1.8, 0, 3.70, 2.31, 11.75, 4.18, 18.23, , 17.71, 2.9
+   ff_cold, 1.8, 10, 3.70, 2.31, 11.76, 14.18, 28.25, 34.1, 27.71, 1.9
+   ff_cold, 1.95, 0, 4.24, 3.06, 14.93, 5.37, 23.36, , 22.63, 3.1
+   ff_cold, 1.95, 10, 4.24, 3.06, 14.90, 15.39, 33.35, 29.1, 32.63, 2.2
+   ff_hot, 1.62, 0, 3.60, 2.44, 10.88, 3.59, 16.91, , 17.24, 1.9
+   ff_hot, 1.62, 10, 3.60, 2.45, 10.87, 13.56, 26.88, 35.5, 27.24, 1.3
+   ff_hot, 1.8, 0, 4.03, 3.31, 14.05, 4.79, 22.16, , 22.57, 1.9
+   ff_hot, 1.8, 10, 4.03, 3.31, 14.01, 14.68, 32.00, 30.1, 32.57, 1.8
+   ff_hot, 1.95, 0, 4.32, 4.15, 16.76, 5.75, 26.65, , 27.38, 2.7
+   ff_hot, 1.95, 10, 4.32, 4.15, 16.76, 15.67, 36.58, 26.5, 37.38, 2.2
+
+The plate stage carries the pump's own input current, 10 uA at the load, and the charge of
+the bottom plates and of its own devices. The logic drew the most, 6.5 to 16.8 uA. The no-load
+current passed 20 uA at 1.95 V at tt (22.0 uA), ff_cold (23.4 uA) and ff_hot (26.7 uA), and
+the efficiency at tt and 1.8 V was 34.6% against 35%.
+
+The first cut of the drive power clocks the four registers from the cell's one pair of clock
+inverters instead of a pair each, orders the layout's groups by ``phases.placement``, and lets
+the sizer choose the plate stage from the measured widths, which gave 5 / 10 um. The second
+table is the same 30 points on the extracted cells of that cut, by the same commands with
+``--out build/supply_cut1`` and, for ss_cold at 1.8 V, ``--at stop=4u``. It adds the error at
+the run's own clock (idd_error_at_clock_pct).
+
+.. csv-table:: Supply current after the first cut, extracted oscillator, phase generator and core with 40 pF on VNEG
+   :header: corner, VDD (V), load (uA), clock (MHz), oscillator (uA), logic (uA), plate stage (uA), total (uA), efficiency (%), predicted (uA), error (%), error at the clock (%)
+
+   tt, 1.62, 0, 2.98, 1.70, 6.35, 2.82, 10.86, , 10.90, 0.3, 0.6
+   tt, 1.62, 10, 2.98, 1.70, 6.35, 12.79, 20.83, 45.0, 20.90, 0.3, 0.4
+   tt, 1.8, 0, 3.52, 2.37, 8.63, 3.70, 14.70, , 14.71, 0.1, 0.5
+   tt, 1.8, 10, 3.52, 2.37, 8.64, 13.67, 24.69, 38.6, 24.71, 0.1, 0.4
+   tt, 1.95, 0, 3.92, 3.05, 10.70, 4.60, 18.34, , 18.30, 0.2, 0.2
+   tt, 1.95, 10, 3.92, 3.05, 10.70, 14.62, 28.37, 33.9, 28.30, 0.2, 0.0
+   ss_cold, 1.62, 0, 2.35, 1.22, 4.93, 2.21, 8.36, , 8.26, 1.2, 0.9
+   ss_cold, 1.62, 10, 2.35, 1.22, 4.93, 12.10, 18.26, 49.9, 18.26, 0.0, 1.0
+   ss_cold, 1.8, 0, 2.96, 1.78, 7.04, 3.11, 11.92, , 11.73, 1.6, 0.8
+   ss_cold, 1.8, 10, 2.96, 1.78, 7.03, 13.08, 21.89, 42.9, 21.73, 0.7, 0.6
+   ss_cold, 1.95, 0, 3.44, 2.35, 9.11, 3.98, 15.44, , 15.17, 1.7, 0.3
+   ss_cold, 1.95, 10, 3.44, 2.35, 9.13, 13.86, 25.33, 37.6, 25.17, 0.6, 0.6
+   ss_hot, 1.62, 0, 2.84, 1.82, 6.22, 2.72, 10.76, , 10.99, 2.2, 0.7
+   ss_hot, 1.62, 10, 2.84, 1.82, 6.22, 12.67, 20.72, 44.7, 20.99, 1.3, 0.6
+   ss_hot, 1.8, 0, 3.22, 2.46, 8.09, 3.40, 13.95, , 14.37, 3.0, 0.7
+   ss_hot, 1.8, 10, 3.22, 2.46, 8.07, 13.31, 23.83, 39.5, 24.37, 2.2, 0.9
+   ss_hot, 1.95, 0, 3.48, 3.08, 9.75, 4.06, 16.89, , 17.58, 4.1, 0.9
+   ss_hot, 1.95, 10, 3.48, 3.08, 9.76, 14.00, 26.83, 35.4, 27.58, 2.8, 0.8
+   ff_cold, 1.62, 0, 2.99, 1.58, 6.35, 2.80, 10.73, , 10.60, 1.2, 0.6
+   ff_cold, 1.62, 10, 2.99, 1.58, 6.36, 12.78, 20.72, 45.6, 20.60, 0.6, 0.4
+   ff_cold, 1.8, 0, 3.70, 2.31, 9.01, 3.88, 15.19, , 14.87, 2.1, 0.8
+   ff_cold, 1.8, 10, 3.70, 2.31, 9.03, 13.87, 25.20, 38.1, 24.87, 1.3, 0.5
+   ff_cold, 1.95, 0, 4.24, 3.06, 11.63, 4.94, 19.63, , 18.96, 3.4, 0.1
+   ff_cold, 1.95, 10, 4.24, 3.06, 11.62, 14.92, 29.60, 32.7, 28.96, 2.1, 0.2
+   ff_hot, 1.62, 0, 3.60, 2.44, 8.44, 3.41, 14.30, , 14.57, 1.9, 0.6
+   ff_hot, 1.62, 10, 3.60, 2.44, 8.45, 13.39, 24.29, 39.2, 24.57, 1.2, 0.4
+   ff_hot, 1.8, 0, 4.03, 3.31, 10.98, 4.32, 18.61, , 18.89, 1.5, 0.0
+   ff_hot, 1.8, 10, 4.03, 3.31, 10.93, 14.35, 28.59, 33.6, 28.89, 1.0, 0.1
+   ff_hot, 1.95, 0, 4.32, 4.15, 13.22, 5.12, 22.49, , 22.90, 1.8, 0.1
+   ff_hot, 1.95, 10, 4.32, 4.15, 13.20, 15.12, 32.47, 29.8, 32.90, 1.3, 0.1
+
+The logic's current fell by 23% at tt and 1.8 V (11.2 to 8.6 uA) and by 21% at ff_hot and
+1.95 V (16.8 to 13.2 uA), and the plate stage's by 0.1 to 0.6 uA. The efficiency at tt, 1.8 V
+and 10 uA rose from 34.6% to 38.6%, so phases_efficiency is met. The no-load current is within
+20 uA at every point but ff_hot at 1.95 V, where it is 22.5 uA, and phases_iq stands in the
+open items with that figure. The prediction is within 4.1% of the bench at every point and within
+1.0% at the run's own clock.
+
+.. list-table:: Against the targets of the drive-power cut
+   :header-rows: 1
+
+   * - figure
+     - target
+     - before the cut
+     - after the first cut
+   * - overhead at tt, 1.8 V and 10 uA (oscillator, logic, and the plate stage's own charge)
+     - 5 uA
+     - 14.3 uA
+     - 11.4 uA
+   * - no-load current, worst corner and supply (ff_hot, 1.95 V)
+     - 14 uA
+     - 26.7 uA
+     - 22.5 uA
+   * - no-load points above 14 uA, of five corners at 1.62, 1.8 and 1.95 V
+     - none
+     - 11 of 15
+     - 9 of 15
+
+The overhead row is ``predict``'s overhead_ua, from the measured table at the bench's clock of
+3.52 MHz, because the bench cannot tell the plate stage's own charge from the pump's. The
+no-load rows are the bench's.
 
 Forward bias
 ^^^^^^^^^^^^

@@ -52,6 +52,17 @@ The extracted core holds 58 cap_mim_m3_1 devices (28 flying units, 4 coupling ca
 finding R3 of the plan's review expected 2 to 3 minutes for 256 MIM units, so the budget for CI
 is rewritten once the load bench runs on the extracted top cell and its time is known.
 
+``make overhead`` (60 runs of the extracted variants of negpump_phases and negpump_osc, with
+their four extractions) took 17 minutes with seven runs at once on 8 cores, in the drive-power
+change. One run of the supply bench took 3.1 to 3.4 minutes at 1.8 and 1.95 V and 4.5 to 4.8
+minutes at 1.62 V with eight at once on 8 cores. Its 30 runs for the manual (:doc:`phases`,
+section Supply current) took 16 minutes. For the first drive-power cut, ``make overhead`` took
+18 minutes with eight runs at once. The 30 supply runs with five at once and the ten phases
+runs with three at once shared the 8 cores and took 25 and 29 minutes. The clean-clone
+.ci/run of commit 8ef0c86, with the supply bench, took 41 min 56 s on 8 cores and 197 minutes of
+processor time: the spec group 1045 s and the fault group 1137 s. The two-core time was not
+measured, and at 197 processor minutes it must exceed an hour.
+
 Bottom-plate capacitance
 ------------------------
 

@@ -201,7 +201,44 @@ def phases_post():
     print(f"forward_max_v = {bias:.4g}")
 
 
-BENCHES = {"osc": osc, "fit": fit, "phases_post": phases_post}
+# supply bench: probed vectors of wrdata supply.txt in order, and the periods of its window
+SUPPLY_WAVES = ("CLK", "VNEG", *measure.SUPPLIES)
+SUPPLY_PERIODS = 5
+
+
+def supply_post():
+    """Supply current of each block and efficiency of a run of benches/supply.sp, against predict."""
+    from kulpumpsizer import design as design_file, sizing
+
+    folder = pathlib.Path(_setting("DIR"))
+    corner = _setting("CORNER")
+    vdd = float(_setting("VDD"))
+    load = measure.spice_number(os.environ.get("SIGNOFF_ILOAD", "10u"))
+    time, values = measure.read_columns(folder / "supply.txt", SUPPLY_WAVES)
+    found = measure.supply(time, values, vdd, load, SUPPLY_PERIODS)
+
+    _, evaluator = sizing.load_inputs("signoff/negpump.limits.toml", "design/devices.csv", None)
+    candidate = sizing.candidate_of(design_file.load("design/negpump.json"))
+    predicted = evaluator.figures(candidate, corner, vdd, load)
+
+    print(f"* VNEG drifts {found['drift_v'] * 1e3:.2f} mV over the window; predicted clock "
+          f"{predicted['freq_mhz']:.4g} MHz")
+    print(f"freq_mhz = {found['freq_hz'] / 1e6:.5g}")
+    print(f"vout_mean_v = {found['vout_mean_v']:.5g}")
+    for name in ("idd", *(f"idd_{supply.lower()}" for supply in measure.SUPPLIES)):
+        print(f"{name}_ua = {found[f'{name}_a'] * 1e6:.5g}")
+    if "efficiency_pct" in found:
+        print(f"efficiency_pct = {found['efficiency_pct']:.4g}")
+    print(f"idd_predicted_ua = {predicted['idd_ua']:.5g}")
+    print(f"idd_error_pct = {measure.error_pct(found['idd_a'] * 1e6, predicted['idd_ua']):.4g}")
+
+    # the same prediction at the bench's own clock, which leaves the oscillator's error out
+    at_clock = evaluator.figures(candidate, corner, vdd, load, freq=found["freq_hz"])
+    print(f"idd_predicted_at_clock_ua = {at_clock['idd_ua']:.5g}")
+    print(f"idd_error_at_clock_pct = {measure.error_pct(found['idd_a'] * 1e6, at_clock['idd_ua']):.4g}")
+
+
+BENCHES = {"osc": osc, "fit": fit, "phases_post": phases_post, "supply_post": supply_post}
 
 
 def main(name):

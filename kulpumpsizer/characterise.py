@@ -485,7 +485,55 @@ def table_text(rows, order, sources):
     return buffer.getvalue()
 
 
-def write_table(limits, design_path, wiring, out, jobs=None, osc_wiring=None):
+CIRCUITS_LINE = "# circuits "
+
+
+def overhead_rows(path, circuits=None):
+    """Rows of the measured overhead table, which `kulpumpsizer overhead` writes from extracted variants.
+
+    With circuits, the table's digest of the variants it was measured on must match it.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError(f"can't read overhead table {path}: {error.strerror}") from None
+    if circuits is not None:
+        found = [line[len(CIRCUITS_LINE):].strip() for line in text if line.startswith(CIRCUITS_LINE)]
+        if len(found) != 1:
+            raise CharacteriseError(f"{path} names no circuits it was measured on; run make overhead")
+        if found[0] != circuits:
+            raise CharacteriseError(f"{path} was measured on other circuits ({found[0]}, now {circuits}); "
+                                    "run make overhead")
+    lines = [line for line in text if not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header is None or tuple(header) != devices.COLUMNS:
+        raise CharacteriseError(f"{path}: columns must be {', '.join(devices.COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != len(devices.COLUMNS):
+            raise CharacteriseError(f"{path} row {number}: {len(fields)} fields where {len(devices.COLUMNS)} are expected")
+        row = dict(zip(devices.COLUMNS, fields))
+        if row["quantity"] not in OVERHEAD_QUANTITIES:
+            raise CharacteriseError(f"{path} row {number}: {row['quantity']!r} is not an overhead figure")
+        try:
+            numbers = {key: float(row[key]) if row[key] else None for key in ("l_um", "bias_v", "value")}
+        except ValueError:
+            raise CharacteriseError(f"{path} row {number}: a number is garbled") from None
+        if numbers["value"] is None:
+            raise CharacteriseError(f"{path} row {number}: no value")
+        rows.append({**row, **numbers, "source": f"{path.name}:{row['source']}"})
+    if not rows:
+        raise CharacteriseError(f"{path} holds no rows")
+    return rows
+
+
+OVERHEAD_QUANTITIES = ("osc_supply_a", "logic_static_a", "logic_charge_c", "plate_charge_c_per_um",
+                       "plate_min_um", "plate_max_um")
+
+
+def write_table(limits, design_path, wiring, out, jobs=None, osc_wiring=None, overhead=None):
     jobs = os.cpu_count() if jobs is None else jobs
     if jobs < 1:
         raise CharacteriseError(f"--jobs must be 1 or more, not {jobs}")
@@ -497,6 +545,10 @@ def write_table(limits, design_path, wiring, out, jobs=None, osc_wiring=None):
     rows = extracted_rows(wiring, chosen["flying"])
     if osc_wiring is not None:
         rows += osc_wiring_rows(osc_wiring)
+    if overhead is not None:
+        from kulpumpsizer import overhead as overhead_table
+
+        rows += overhead_rows(overhead, overhead_table.circuits_digest())
 
     runs = []
     for corner in found:
@@ -521,7 +573,7 @@ def write_table(limits, design_path, wiring, out, jobs=None, osc_wiring=None):
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
-    sources = (limits, design_path, wiring) + ((osc_wiring,) if osc_wiring is not None else ())
+    sources = (limits, design_path, wiring) + tuple(path for path in (osc_wiring, overhead) if path is not None)
     partial.write_text(table_text(rows, [corner.name for corner in found], sources))
     try:
         devices.Devices.load(partial).require([corner.name for corner in found])

@@ -7,6 +7,7 @@ from kulpumpsizer.extracted import ExtractedError
 from kulpumpsizer.measure import MeasureError
 from kulpumpsizer.model import ModelError
 from kulpumpsizer.oscillator import OscillatorError
+from kulpumpsizer.overhead import OverheadError
 from kulpumpsizer.sizing import SizingError
 
 
@@ -53,8 +54,15 @@ def _plates(args):
 def _characterise(args):
     from kulpumpsizer import characterise
 
-    path = characterise.write_table(args.limits, args.design, args.wiring, args.out, args.jobs, args.osc_wiring)
+    path = characterise.write_table(args.limits, args.design, args.wiring, args.out, args.jobs, args.osc_wiring,
+                                    args.overhead)
     print(f"wrote {path}")
+
+
+def _overhead(args):
+    from kulpumpsizer import overhead
+
+    print(f"wrote {overhead.write(args.limits, args.design, args.out, not args.no_draw, args.jobs)}")
 
 
 def _size(args):
@@ -105,6 +113,8 @@ def _predict(args):
     print(f"vout_mean_v = {figures['vout_mean_v']:.4f}")
     print(f"ripple_mv = {figures['ripple_mv']:.2f}")
     print(f"idd_ua = {figures['idd_ua']:.3f}")
+    if "overhead_ua" in figures:
+        print(f"overhead_ua = {figures['overhead_ua']:.3f}")
     print(f"efficiency_pct = {figures['efficiency_pct']:.2f}")
     return 0
 
@@ -150,9 +160,19 @@ def main(argv=None):
     characterise.add_argument("--design", default="design/negpump.json")
     characterise.add_argument("--wiring", default="tests/cases/negpump_core_wiring.spice")
     characterise.add_argument("--osc-wiring", default="tests/cases/negpump_osc_wiring.spice")
+    characterise.add_argument("--overhead", default="design/overhead.csv",
+                              help="measured table of the oscillator and phase generator (kulpumpsizer overhead)")
     characterise.add_argument("--out", default="design/devices.csv")
     characterise.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the core count)")
     characterise.set_defaults(run=_characterise)
+
+    overhead = commands.add_parser("overhead", help="measure the oscillator and phase generator per unit on extracted variants")
+    overhead.add_argument("--limits", default="signoff/negpump.limits.toml")
+    overhead.add_argument("--design", default="design/negpump.json")
+    overhead.add_argument("--out", default="design/overhead.csv")
+    overhead.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the core count)")
+    overhead.add_argument("--no-draw", action="store_true", help="reuse the variants already extracted under build/overhead")
+    overhead.set_defaults(run=_overhead)
 
     size = commands.add_parser("size", help="choose the macro's sizes from the limits and the device table")
     size.add_argument("--limits", default="signoff/negpump.limits.toml")
@@ -190,7 +210,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except (DesignError, ExtractedError, SizingError, DeviceError, ModelError, OscillatorError, MeasureError) as error:
+    except (DesignError, ExtractedError, SizingError, DeviceError, ModelError, OscillatorError, MeasureError,
+            OverheadError) as error:
         print(f"kulpumpsizer: error: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

@@ -138,6 +138,12 @@ def validate(data):
             if design[group][first] != design[group][second]:
                 raise DesignError(f"{group}.{second}: must match {first}, because the two are drawn as one pair")
 
+    plate = _table("design", data, "plate_driver")
+    design["plate_driver"] = {
+        side: _number(f"plate_driver.{side}", _table("plate_driver", plate, side), MIN_FINGER_W)
+        for side in ("n_um", "p_um")
+    }
+
     coupling = _table("design", data, "coupling")
     design["coupling"] = {}
     for name in COUPLING:

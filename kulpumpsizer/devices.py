@@ -24,10 +24,17 @@ QUANTITIES = {
     "osc_k": "1",
     "osc_supply_ratio": "1",
     "osc_wiring_f": "F",
+    "osc_supply_a": "A",
+    "logic_static_a": "A",
+    "logic_charge_c": "C",
+    "plate_charge_c_per_um": "C/um",
+    "plate_min_um": "um",
+    "plate_max_um": "um",
 }
 EXTRACTED = "extracted"
-EXTRACTED_QUANTITIES = ("cbottom_f", "ctt_f", "ctop_f", "alpha", "osc_wiring_f")
+EXTRACTED_QUANTITIES = ("cbottom_f", "ctt_f", "ctop_f", "alpha", "osc_wiring_f", "plate_min_um", "plate_max_um")
 OSC = "negpump_osc"
+PHASES = "negpump_phases"
 
 MOS = ("nfet_01v8", "pfet_01v8")
 MIM = "cap_mim_m3_1"
@@ -252,6 +259,45 @@ class Devices:
     @property
     def osc_wiring_f(self):
         return self._single(EXTRACTED, "osc_wiring_f", OSC)
+
+    def _supply_curve(self, corner, quantity, device, vdd, l_um=None):
+        """A figure measured at several supplies, linear between them and refused outside."""
+        rows = self._rows(corner, quantity, device, l_um).sort_values("bias_v")
+        supplies, values = rows["bias_v"].to_numpy(), rows["value"].to_numpy()
+        if numpy.isnan(supplies).any() or len(set(numpy.round(supplies, 6))) != len(supplies):
+            raise DeviceError(f"{self.path}: {quantity} of {device}{_length_text(l_um)} at corner {corner} "
+                              f"needs one row for each supply")
+        if not supplies[0] - TOLERANCE <= vdd <= supplies[-1] + TOLERANCE:
+            raise DeviceError(f"{self.path}: {vdd:g} V is outside the {supplies[0]:g} to {supplies[-1]:g} V "
+                              f"at which {quantity} of {device} was measured at corner {corner}")
+        return float(numpy.interp(vdd, supplies, values))
+
+    def osc_supply(self, corner, vdd, resistor_l_um):
+        """Running current of the extracted oscillator, linear in 1/L between the two drawn lengths."""
+        rows = self._rows(corner, "osc_supply_a", OSC)
+        lengths = sorted(set(rows["l_um"].round(6)))
+        if len(lengths) != 2 or numpy.isnan(lengths).any():
+            raise DeviceError(f"{self.path}: osc_supply_a at corner {corner} needs exactly two resistor lengths")
+        if not lengths[0] - TOLERANCE <= resistor_l_um <= lengths[1] + TOLERANCE:
+            raise DeviceError(f"{self.path}: a {resistor_l_um:.4g} um resistor is outside the {lengths[0]:g} to "
+                              f"{lengths[1]:g} um at which the oscillator was measured")
+        short, long = (self._supply_curve(corner, "osc_supply_a", OSC, vdd, length) for length in lengths)
+        position = (1 / resistor_l_um - 1 / lengths[1]) / (1 / lengths[0] - 1 / lengths[1])
+        return long + (short - long) * position
+
+    def logic(self, corner, vdd):
+        """Static current and charge per period of the phase generator's fixed logic."""
+        return (self._supply_curve(corner, "logic_static_a", PHASES, vdd),
+                self._supply_curve(corner, "logic_charge_c", PHASES, vdd))
+
+    def plate_charge(self, corner, vdd, pfet_um):
+        """Charge per period of the last plate stages, both plates, at a pfet width inside the measured range."""
+        narrow = self._single(EXTRACTED, "plate_min_um", PHASES)
+        wide = self._single(EXTRACTED, "plate_max_um", PHASES)
+        if not narrow - TOLERANCE <= pfet_um <= wide + TOLERANCE:
+            raise DeviceError(f"{self.path}: a plate stage of {pfet_um:g} um is outside the {narrow:g} to "
+                              f"{wide:g} um at which it was measured")
+        return self._supply_curve(corner, "plate_charge_c_per_um", PHASES, vdd) * pfet_um
 
     @property
     def osc_supply_ratio(self):

@@ -157,11 +157,17 @@ def _gap(first, second, name, least_edges):
     return float(least)
 
 
+# part of the window above which a switch counts as on through it; each switch conducts for
+# less than half of every period in the plan's sequence
+STUCK_PART = 0.9
+
+
 def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
     """Every interval of the plan's gap definition, in s, over the window (start, stop).
 
-    A switch whose gate drive stays above the threshold through the window overlaps for the
-    whole window, and every interval that names it reads minus the window's length.
+    A switch whose gate drive stays above the threshold for at least STUCK_PART of the window
+    overlaps for the whole window, and every interval that names it reads minus the window's
+    length. A brief dip of such a switch gives too few edges to judge, not a gap.
     """
     missing = [name for name in GAP_NETS if name not in values]
     if missing:
@@ -174,8 +180,8 @@ def gaps(time, values, window, threshold=THRESHOLD_V, least_edges=2):
     drive = drives(values)
     on = {name: _crossings(time, value, threshold, True) for name, value in drive.items()}
     off = {name: _crossings(time, value, threshold, False) for name, value in drive.items()}
-    # a switch that conducts through the whole window overlaps everything for the whole window
-    stuck = {name for name, value in drive.items() if np.all(value >= threshold)}
+    # a switch that conducts through nearly the whole window overlaps everything for the whole window
+    stuck = {name for name, value in drive.items() if np.mean(value >= threshold) >= STUCK_PART}
     for name in drive:
         if name not in stuck and (len(on[name]) == 0 or len(off[name]) == 0):
             raise MeasureError(f"{name} never crosses {threshold:g} V of gate drive in the window")
@@ -236,3 +242,78 @@ def worst(figures, greatest=True):
     pick = max if greatest else min
     name = pick(figures, key=figures.get)
     return name, figures[name]
+
+
+# supply current in steady state
+
+SUPPLIES = ("OSC", "LOGIC", "PLATE", "CORE")
+DRIFT_PART = 0.05
+# a drift of 1 mV on 40 pF moves under 0.1 uA over five periods, so a drop near zero is not held to 5%
+DRIFT_FLOOR_V = 1e-3
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as SPICE writes it (10u, 0.5n, 2meg, 1e-5)."""
+    cleaned = str(text).strip().lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if cleaned.endswith(suffix):
+            head, scale = cleaned[:-len(suffix)], SUFFIXES[suffix]
+            break
+    else:
+        head, scale = cleaned, 1.0
+    try:
+        value = float(head) * scale
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a SPICE number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{text!r} is not finite")
+    return value
+
+
+def _mean(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def supply(time, values, vdd, load, periods=5):
+    """Supply currents, output and efficiency over the last whole periods of CLK.
+
+    The currents are those of the bench's voltage sources, negative while they deliver. A run
+    whose VNEG at the first and last rising clock edge of the window differs by more than 5% of
+    the drop, and by more than 1 mV, is still settling and fails.
+    """
+    missing = [name for name in ("CLK", "VNEG", *SUPPLIES) if name not in values]
+    if missing:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    if not vdd > 0 or not load >= 0:
+        raise MeasureError(f"supply {vdd!r} V and load {load!r} A can't be measured")
+    edges = rising_edges(time, values["CLK"], vdd / 2)
+    if len(edges) < periods + 1:
+        raise MeasureError(f"the clock rose {len(edges)} times, fewer than the {periods + 1} of {periods} periods")
+    start, stop = edges[-periods - 1], edges[-1]
+
+    first, last = np.interp([start, stop], time, values["VNEG"])
+    mean = _mean(time, values["VNEG"], start, stop)
+    drop = vdd + mean
+    drift = abs(last - first)
+    if drift > max(DRIFT_PART * abs(drop), DRIFT_FLOOR_V):
+        raise MeasureError(f"VNEG moves from {first:.4f} to {last:.4f} V over the window, more than "
+                           f"{DRIFT_PART:.0%} of the {drop * 1e3:.1f} mV drop")
+
+    currents = {name: -_mean(time, values[name], start, stop) for name in SUPPLIES}
+    total = sum(currents.values())
+    if not total > 0:
+        raise MeasureError(f"the supplies deliver {total:.4g} A in all")
+    figures = {
+        "freq_hz": periods / (stop - start),
+        "vout_mean_v": mean,
+        "drift_v": last - first,
+        "idd_a": total,
+        **{f"idd_{name.lower()}_a": value for name, value in currents.items()},
+    }
+    if load > 0:
+        figures["efficiency_pct"] = 100 * -mean * load / (vdd * total)
+    return figures

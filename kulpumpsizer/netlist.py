@@ -113,7 +113,12 @@ def _flat(name, ports, devices, source):
 def phases(design, source="design/negpump.json"):
     from kulpumpsizer import phases as generator
 
-    return _flat("negpump_phases", generator.PORTS, generator.circuit(), source)
+    return _flat("negpump_phases", generator.PORTS, generator.circuit(plate_widths(design)), source)
+
+
+def plate_widths(design):
+    """(nfet, pfet) width of the plate driver's last stage."""
+    return design["plate_driver"]["n_um"], design["plate_driver"]["p_um"]
 
 
 def gates():

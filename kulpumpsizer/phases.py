@@ -9,7 +9,7 @@ written here as a flat list of devices so that the netlist writer and the layout
 
 from kulpumpsizer.layout.rows import Device
 
-PORTS = ("VDD", "VSS", "CLK", "EN", "TA", "TB", "SPA", "SPB", "SNA", "SNB", "KEEP", "VSR", "HOLD")
+PORTS = ("VDD", "VSS", "CLK", "EN", "TA", "TB", "SPA", "SPB", "SNA", "SNB", "KEEP", "VSR", "HOLD", "VDDP")
 
 # logic devices: width, length in um
 LOGIC_W = 0.42
@@ -22,9 +22,14 @@ SQUARE = (0.84, 0.5)
 BIAS_STACK = 2
 BIAS_STACK_SIZE = (0.42, 16.0)
 BIAS_MIRROR_SIZE = (0.42, 8.0)
-# drivers: (nfet W, pfet W) of each stage, all at L 0.3 um
+# drivers: (nfet W, pfet W) of each stage, all at L 0.3 um; the plate driver's last stage comes
+# from the design file
 DRIVER_L = 0.3
-PLATE_STAGES = ((1.0, 2.0), (2.0, 4.0), (10.0, 20.0))
+PLATE_STAGES = ((1.0, 2.0), (2.0, 4.0))
+PLATE_LAST = (10.0, 20.0)
+# nfet over pfet width of the last stage, and the pfet widths at which its charge is measured
+PLATE_RATIO = 0.5
+PLATE_WIDTHS = (10.0, 20.0)
 SHIFTER_STAGES = ((0.42, 0.84), (1.0, 2.0))
 # gates of the plate driver's last stage: (nfet W, pfet W), L
 GATE_SIZE = ((2.0, 4.0), DRIVER_L)
@@ -76,25 +81,23 @@ class _Circuit:
         self.mos(f"{prefix}_N", "nfet", LOGIC_W, LOGIC_L, a, on, b)
         self.mos(f"{prefix}_P", "pfet", LOGIC_W, LOGIC_L, a, off, b)
 
-    def register(self, prefix, d, clock, reset, resetb, q, qb):
+    def register(self, prefix, d, clock, clock_b, reset, resetb, q, qb):
         """Master-slave register: takes d on the rising edge of clock, reset high clears q.
 
-        The master is cleared through a NAND on resetb, so q stays low when reset falls while
-        clock is high.
+        clock_b is the complement of clock, shared by every register of the cell. The master is
+        cleared through a NAND on resetb, so q stays low when reset falls while clock is high.
         """
         net = lambda name: f"{prefix}_{name}"  # noqa: E731
-        self.inverter(net("CKB"), clock, net("CLOCK_B"))
-        self.inverter(net("CKI"), net("CLOCK_B"), net("CLOCK_I"))
         # master, open while clock is low
-        self.transmission(net("MIN"), d, net("MASTER"), net("CLOCK_B"), net("CLOCK_I"))
+        self.transmission(net("MIN"), d, net("MASTER"), clock_b, clock)
         self.nand(net("MNAND"), net("MASTER"), resetb, net("MASTER_B"))
         self.inverter(net("MBACK"), net("MASTER_B"), net("MASTER_F"))
-        self.transmission(net("MHOLD"), net("MASTER_F"), net("MASTER"), net("CLOCK_I"), net("CLOCK_B"))
+        self.transmission(net("MHOLD"), net("MASTER_F"), net("MASTER"), clock, clock_b)
         # slave, open while clock is high
-        self.transmission(net("SIN"), net("MASTER_B"), net("SLAVE"), net("CLOCK_I"), net("CLOCK_B"))
+        self.transmission(net("SIN"), net("MASTER_B"), net("SLAVE"), clock, clock_b)
         self.nor(net("SNOR"), net("SLAVE"), reset, q)
         self.inverter(net("SBACK"), q, qb)
-        self.transmission(net("SHOLD"), qb, net("SLAVE"), net("CLOCK_B"), net("CLOCK_I"))
+        self.transmission(net("SHOLD"), qb, net("SLAVE"), clock_b, clock)
 
     def limited_inverter(self, prefix, a, out, size):
         """Inverter whose pull-up and pull-down currents are set by VBP and VBN."""
@@ -141,20 +144,22 @@ class _Circuit:
             self.mos(f"{prefix}_P{index}", "pfet", wp, DRIVER_L, target, node, "VDD")
             node = target
 
-    def plate_driver(self, prefix, a, out):
+    def plate_driver(self, prefix, a, out, last=PLATE_LAST):
         """Plate high while a is low; low to VSR through a transmission gate, or to VSS in hold.
 
         An nfet alone to VSR has almost no gate drive while the rail sits near VDD, and a pfet
         alone none near VSS, so both are used. HOLD may change only while VSR is at VSS, because
-        the rail nfet turns on one gate delay before the hold nfet turns off.
+        the rail nfet turns on one gate delay before the hold nfet turns off. The pull-up's
+        source is VDDP, so that a bench can tell the last stage's current from the logic's.
         """
-        (n1, p1), (n2, p2), (nout, pout) = PLATE_STAGES
+        (n1, p1), (n2, p2) = PLATE_STAGES
+        nout, pout = last
         first, second = f"{prefix}_1", f"{prefix}_2"
         self.mos(f"{prefix}_N1", "nfet", n1, DRIVER_L, first, a, "VSS")
         self.mos(f"{prefix}_P1", "pfet", p1, DRIVER_L, first, a, "VDD")
         self.mos(f"{prefix}_N2", "nfet", n2, DRIVER_L, second, first, "VSS")
         self.mos(f"{prefix}_P2", "pfet", p2, DRIVER_L, second, first, "VDD")
-        self.mos(f"{prefix}_PUP", "pfet", pout, DRIVER_L, out, second, "VDD")
+        self.mos(f"{prefix}_PUP", "pfet", pout, DRIVER_L, out, second, "VDDP")
 
         # gates of the low side
         rail_n, rail_p, hold_n = f"{prefix}_RAIL_N", f"{prefix}_RAIL_P", f"{prefix}_HOLD_N"
@@ -167,8 +172,13 @@ class _Circuit:
         self.mos(f"{prefix}_HN", "nfet", nout, DRIVER_L, out, hold_n, "VSS")
 
 
-def circuit():
-    """Every device of negpump_phases, for the netlist writer and the layout alike."""
+def circuit(plate=PLATE_LAST):
+    """Every device of negpump_phases, for the netlist writer and the layout alike.
+
+    plate is the (nfet, pfet) width of the plate driver's last stage in um.
+    """
+    if len(plate) != 2 or min(plate) < LOGIC_W:
+        raise PhasesError(f"plate driver widths {plate!r} must be two widths of at least {LOGIC_W} um")
     c = _Circuit()
     c.power_on_reset("POR", "RESET", "RESETB")
     c.bias("BIAS")
@@ -178,11 +188,13 @@ def circuit():
     c.inverter("CLKI", "CLOCK_B", "CLOCK_I")
 
     # enable synchroniser and phase register; run_a changes on the falling clock edge and run_b
-    # on the rising edge, each while its own gate input is low
-    c.register("SYNC1", "EN", "CLOCK_I", "RESET", "RESETB", "SYNC_1", "SYNC_1B")
-    c.register("SYNC2", "SYNC_1", "CLOCK_I", "RESET", "RESETB", "ENABLE", "ENABLE_B")
-    c.register("RUNA", "ENABLE", "CLOCK_B", "RESET", "RESETB", "RUN_A", "RUN_AB")
-    c.register("RUNB", "RUN_A", "CLOCK_I", "RESET", "RESETB", "RUN_B", "RUN_BB")
+    # on the rising edge, each while its own gate input is low. RUNA is clocked by CLOCK_B, which
+    # leads CLOCK_I by one inverter, so run_a settles only because the register is slower than
+    # CLKI: at ff_cold the margin is about 1.2 ns (review finding E4)
+    c.register("SYNC1", "EN", "CLOCK_I", "CLOCK_B", "RESET", "RESETB", "SYNC_1", "SYNC_1B")
+    c.register("SYNC2", "SYNC_1", "CLOCK_I", "CLOCK_B", "RESET", "RESETB", "ENABLE", "ENABLE_B")
+    c.register("RUNA", "ENABLE", "CLOCK_B", "CLOCK_I", "RESET", "RESETB", "RUN_A", "RUN_AB")
+    c.register("RUNB", "RUN_A", "CLOCK_I", "CLOCK_B", "RESET", "RESETB", "RUN_B", "RUN_BB")
     c.nand("HALFAN", "RUN_A", "CLOCK_I", "HALF_A_N")
     c.inverter("HALFA", "HALF_A_N", "HALF_A")
     c.nand("HALFBN", "RUN_B", "CLOCK_B", "HALF_B_N")
@@ -219,10 +231,10 @@ def circuit():
     c.inverter("LATEBN", "LATE_B", "LATE_BN")
     c.nand("PLATEB", "LATE_BN", "RESETB", "PLATE_B")
 
-    # drivers: the plate follows the inverse of its phase, between VDD and VSR
+    # drivers: the plate follows the inverse of its phase, between VDDP and VSR, or VSS in hold
     c.inverter("HOLDB", "HOLD", "HOLD_B")
-    c.plate_driver("DTA", "PLATE_A", "TA")
-    c.plate_driver("DTB", "PLATE_B", "TB")
+    c.plate_driver("DTA", "PLATE_A", "TA", plate)
+    c.plate_driver("DTB", "PLATE_B", "TB", plate)
     c.driver("DSPA", "MPA_OFF", "SPA", SHIFTER_STAGES)
     c.driver("DSNB", "P3", "SNB", SHIFTER_STAGES)
     c.driver("DSPB", "P4_N", "SPB", SHIFTER_STAGES)
@@ -235,10 +247,78 @@ def circuit():
 PLACED_LAST = ("BIAS_", "POR_")
 
 
+# nets that hold still while the pump runs; their wiring costs area but no supply current
+QUIET = ("RESET", "RESETB", "VBP", "VBN", "HOLD", "HOLD_B", "VSR", "VDDP", "EN", "KEEP", "KEEP_1", "KEEP_2",
+         "SYNC_1", "SYNC_1B", "ENABLE", "ENABLE_B", "RUN_A", "RUN_AB", "RUN_B", "RUN_BB", "PRE_RUN", "PRE_N", "PRE")
+QUIET_GROUPS = ("SYNC1", "SYNC2", "RUNA", "RUNB", "KEEP1", "KEEP2", "KEEPO", "PRER", "PREN", "PRE", "POR", "BIAS")
+QUIET_WEIGHT = 0.1
+
+
+def _group(name):
+    return name.split("_")[0]
+
+
+def _weight(net):
+    if net in QUIET or _group(net) in QUIET_GROUPS:
+        return QUIET_WEIGHT
+    return 1.0
+
+
+def groups_and_nets(devices):
+    """The builders' groups of devices, the groups each channel net joins, and each group's width."""
+    members = {}
+    for device in devices:
+        members.setdefault(_group(device.name), []).append(device)
+    widths = {group: sum(device.fingers for device in found) / 2 for group, found in members.items()}
+    nets = {}
+    for group, found in members.items():
+        for device in found:
+            for net in (device.drain, device.gate, device.source):
+                if net not in ("VDD", "VSS"):
+                    nets.setdefault(net, set()).add(group)
+    nets = {net: groups for net, groups in nets.items() if len(groups) > 1 or net in PORTS}
+    return members, nets, widths
+
+
+def wiring(order, nets, widths):
+    """Sum of each net's span over the groups it joins, weighted by how often it switches."""
+    centre, x = {}, 0.0
+    for group in order:
+        centre[group] = x + widths[group] / 2
+        x += widths[group]
+    total = 0.0
+    for net, groups in nets.items():
+        places = [centre[group] for group in groups]
+        span = max(places) - min(places)
+        # a port's track also runs out to the nearer side of the cell
+        if net in PORTS:
+            span += min(min(places), x - max(places))
+        total += _weight(net) * span
+    return total
+
+
 def placement(devices):
-    """Device names in the order the layout places them."""
-    late = [device.name for device in devices if device.name.startswith(PLACED_LAST)]
-    return [device.name for device in devices if device.name not in late] + late
+    """Device names in the order the layout places them.
+
+    The builders' groups of devices stay whole. Their order is improved from the circuit's by
+    moving one group at a time to wherever it shortens the switching nets most, until no move
+    helps, so that a gate sits beside the gates it drives.
+    """
+    members, nets, widths = groups_and_nets(devices)
+    late = [group for group in members if group + "_" in PLACED_LAST]
+    order = [group for group in members if group not in late]
+    best = wiring(order + late, nets, widths)
+    improved = True
+    while improved:
+        improved = False
+        for group in list(order):
+            rest = [other for other in order if other != group]
+            for index in range(len(rest) + 1):
+                trial = rest[:index] + [group] + rest[index:]
+                cost = wiring(trial + late, nets, widths)
+                if cost < best - 1e-9:
+                    best, order, improved = cost, trial, True
+    return [device.name for group in order + late for device in members[group]]
 
 
 def _gate(build, ports):
@@ -256,8 +336,8 @@ GATES = {
     "phases_nor": _gate(lambda c: c.nor("X", "A", "B", "Y"), ("A", "B", "Y", "VDD", "VSS")),
     "phases_and_or_invert": _gate(lambda c: c.and_or_invert("X", "A", "B", "C", "Y"),
                                   ("A", "B", "C", "Y", "VDD", "VSS")),
-    "phases_register": _gate(lambda c: c.register("X", "D", "CLOCK", "RESET", "RESETB", "Q", "QB"),
-                             ("D", "CLOCK", "RESET", "RESETB", "Q", "QB", "VDD", "VSS")),
+    "phases_register": _gate(lambda c: c.register("X", "D", "CLOCK", "CLOCK_B", "RESET", "RESETB", "Q", "QB"),
+                             ("D", "CLOCK", "CLOCK_B", "RESET", "RESETB", "Q", "QB", "VDD", "VSS")),
     "phases_limited_inverter": _gate(lambda c: c.limited_inverter("X", "A", "Y", SLOW),
                                      ("A", "Y", "VBP", "VBN", "VDD", "VSS")),
 }

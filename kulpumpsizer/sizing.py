@@ -5,7 +5,7 @@ import math
 import pathlib
 import tomllib
 
-from kulpumpsizer import area, design as design_file, model, oscillator
+from kulpumpsizer import area, design as design_file, model, oscillator, phases
 from kulpumpsizer.devices import DeviceError, Devices
 
 GENERATOR = "python3 -m kulpumpsizer size"
@@ -39,8 +39,8 @@ OFFSET_V = 0.20
 # switch-gate dead time in each half period, both edges together
 DEAD_S = 20e-9
 
-# phase generator, a budget until it is built: the plan's 1 uA at tt and 3.5 MHz, switched with
-# the clock; the oscillator's own current comes from its equations
+# the plan's budget of the phase generator, 1 uA at tt and 3.5 MHz switched with the clock, used
+# only with the plan's spread; the built blocks are measured (design/overhead.csv)
 LOGIC_CAP_F = 1.0e-6 / (1.8 * 3.5e6)
 
 # the plan's clock window, every corner at its own supply
@@ -141,6 +141,8 @@ class Candidate:
     clock_mhz: float
     coupling_p_um: float = 0.0
     coupling_n_um: float = 0.0
+    plate_n_um: float = phases.PLATE_LAST[0]
+    plate_p_um: float = phases.PLATE_LAST[1]
 
     def fingers(self, device, width):
         count = math.ceil(width / FINGER_UM[device] - 1e-9)
@@ -211,7 +213,7 @@ class Evaluator:
         typical = oscillator.frequency(self.devices, "tt", 1.8, oscillator.REFERENCE_L_UM,
                                        wiring_f=self.devices.osc_wiring_f)
         length = oscillator.REFERENCE_L_UM * typical / (candidate.clock_mhz * 1e6)
-        return oscillator.supply_current(self.devices, corner, vdd, length)
+        return self.devices.osc_supply(corner, vdd, length)
 
     def clock(self, candidate, corner, vdd):
         """Clock in Hz at a corner and supply."""
@@ -246,6 +248,53 @@ class Evaluator:
             sides.append(side)
         return dataclasses.replace(candidate, coupling_p_um=sides[0], coupling_n_um=sides[1])
 
+    def overhead(self, candidate, corner, vdd, blocks=True):
+        """Charge per period of the drivers and logic, and the constant current with leakage.
+
+        With blocks the phase generator and the oscillator are the measured ones of the table.
+        Without them the core is driven by the fit bench's first-cut inverters, whose charge is
+        their devices' gate and junction capacitance. The plan's spread keeps the plan's budget.
+        """
+        table = self.devices
+        switches = {
+            "nfet_01v8": candidate.nfet_um + 2 * CLAMP["w_um"],
+            "pfet_01v8": candidate.pfet_um + 2 * CLAMP["w_um"],
+        }
+        if blocks and self.spread is None:
+            charge, constant = self._measured(candidate, corner, vdd)
+            leakage = sum(width * table.leakage(corner, device, SWITCH_L_UM) for device, width in switches.items())
+            return charge, constant + leakage
+
+        # first-cut inverters: every stage at the candidate's plate widths in the last place
+        plate = (*PLATE_STAGES[:-1], (candidate.plate_n_um, candidate.plate_p_um))
+        charge = 0.0
+        for stages, count in ((plate, 2), (SHIFTER_STAGES, 4)):
+            for wn, wp in stages:
+                charge += count * vdd * (
+                    wn * (table.cgate(corner, "nfet_01v8") + table.cjunction(corner, "nfet_01v8"))
+                    + wp * (table.cgate(corner, "pfet_01v8") + table.cjunction(corner, "pfet_01v8")))
+                switches["nfet_01v8"] += count * wn
+                switches["pfet_01v8"] += count * wp
+        leakage = sum(width * table.leakage(corner, device, SWITCH_L_UM) for device, width in switches.items())
+        if not blocks:
+            return charge, leakage
+        return charge + LOGIC_CAP_F * vdd, PLAN_OSCILLATOR_A + leakage
+
+    def _measured(self, candidate, corner, vdd):
+        """Charge per period and constant current of the measured phase generator and oscillator."""
+        if abs(candidate.plate_n_um - phases.PLATE_RATIO * candidate.plate_p_um) > 1e-6:
+            raise DeviceError(f"plate stage of {candidate.plate_n_um:g} / {candidate.plate_p_um:g} um: its "
+                              f"charge is measured with the nfet at {phases.PLATE_RATIO:g} of the pfet width")
+        static, logic = self.devices.logic(corner, vdd)
+        charge = logic + self.devices.plate_charge(corner, vdd, candidate.plate_p_um)
+        return charge, static + self.oscillator_current(candidate, corner, vdd)
+
+    def overhead_current(self, candidate, corner, vdd, freq):
+        """Supply current of the oscillator, the phase generator's logic and the last plate stages'
+        own charge, from the measured table; the pump's own charge and its parasitics are not in it."""
+        charge, constant = self._measured(candidate, corner, vdd)
+        return constant + charge * freq
+
     def figures(self, candidate, corner, vdd, load, freq=None, cout=None, soft_start=True, blocks=True):
         """Predicted figures at one point.
 
@@ -268,7 +317,7 @@ class Evaluator:
         drive_n = vdd * cn / (cn + load_n)
 
         # charge and transfer paths, switch and plate driver in series
-        last_n, last_p = PLATE_STAGES[-1]
+        last_n, last_p = candidate.plate_n_um, candidate.plate_p_um
         r_charge = table.ron(corner, "pfet_01v8", drive_p) / candidate.pfet_um + table.ron(corner, "pfet_01v8", vdd) / last_p
         r_transfer = table.ron(corner, "nfet_01v8", drive_n) / candidate.nfet_um + table.ron(corner, "nfet_01v8", vdd) / last_n
 
@@ -279,22 +328,10 @@ class Evaluator:
         top = (table.ctop_f * scale + candidate.pfet_um * table.cjunction(corner, "pfet_01v8")
                + candidate.nfet_um * table.cjunction(corner, "nfet_01v8"))
         shifters = 2 * (cp * load_p / (cp + load_p) + cn * load_n / (cn + load_n))
-        drivers = 0.0
-        for stages, count in ((PLATE_STAGES, 2), (SHIFTER_STAGES, 4)):
-            for wn, wp in stages:
-                drivers += count * (wn * (table.cgate(corner, "nfet_01v8") + table.cjunction(corner, "nfet_01v8"))
-                                    + wp * (table.cgate(corner, "pfet_01v8") + table.cjunction(corner, "pfet_01v8")))
-        leak_width = {
-            "nfet_01v8": candidate.nfet_um + 2 * CLAMP["w_um"] + sum(2 * wn for wn, _ in PLATE_STAGES) + sum(4 * wn for wn, _ in SHIFTER_STAGES),
-            "pfet_01v8": candidate.pfet_um + 2 * CLAMP["w_um"] + sum(2 * wp for _, wp in PLATE_STAGES) + sum(4 * wp for _, wp in SHIFTER_STAGES),
-        }
-        leakage = sum(width * table.leakage(corner, device, SWITCH_L_UM) for device, width in leak_width.items())
-
-        logic = LOGIC_CAP_F if blocks else 0.0
-        clock = self.oscillator_current(candidate, corner, vdd) if blocks else 0.0
+        driver_charge, constant = self.overhead(candidate, corner, vdd, blocks)
         pump = model.Pump(vdd=vdd, load=load, caps=(flying,), alpha=bottom / flying, beta=top / flying,
-                          coupling=coupling, shifters=shifters, driver_energy=(drivers + logic) * vdd ** 2,
-                          constant=(clock + leakage) * vdd)
+                          coupling=coupling, shifters=shifters, driver_energy=driver_charge * vdd,
+                          constant=constant * vdd)
         dropout = model.dropout_load(freq, flying, OFFSET_V)
         figures = {
             "pump": pump,
@@ -302,9 +339,13 @@ class Evaluator:
             "dropout_ua": dropout * 1e6,
             "drive_p_v": drive_p,
             "drive_n_v": drive_n,
+            "r_charge_ohm": r_charge,
+            "r_transfer_ohm": r_transfer,
             "idd_ua": pump.input_power(freq) / vdd * 1e6,
             "terms_ua": {name: value / vdd * 1e6 for name, value in pump.terms(freq).items()},
         }
+        if blocks and self.spread is None:
+            figures["overhead_ua"] = self.overhead_current(candidate, corner, vdd, freq) * 1e6
         if soft_start and load > dropout:
             figures.update(start=False, vout_max_v=None, vout_mean_v=None, ripple_mv=None, efficiency_pct=None)
             return figures
@@ -319,7 +360,7 @@ class Evaluator:
         return figures
 
 
-def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False, efficiency=True):
+def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False, efficiency=True, iq=True):
     """Failures of every binding row at every point, as text; empty when the candidate meets them all.
 
     With first, the search stops at the first failure, so a hopeless candidate costs little.
@@ -358,7 +399,7 @@ def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False,
             if loaded["ripple_mv"] > rows["ripple"]["max"] * (1 - margin["ripple"]):
                 if fail(f"{where}: ripple {loaded['ripple_mv']:.1f} mV"):
                     return failures
-        for corner, vdd in ordered:
+        for corner, vdd in ordered if iq else []:
             idle = evaluator.figures(candidate, corner, vdd, 0.0)
             if idle["idd_ua"] > rows["iq"]["max"] * (1 - margin["iq"]):
                 if fail(f"{corner} at {vdd:g} V: iq {idle['idd_ua']:.1f} uA"):
@@ -377,22 +418,44 @@ def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False,
 def candidates():
     for flying, output in sorted(itertools.product(FLYING_UNITS, OUTPUT_UNITS),
                                  key=lambda pair: (macro_area(Candidate(pair[0], pair[1], 0, 0, 0)), pair)):
-        for pfet, nfet, clock in itertools.product(PFET_UM, NFET_UM, CLOCK_MHZ):
-            yield Candidate(flying, output, pfet, nfet, clock)
+        for pfet, nfet, clock, plate in itertools.product(PFET_UM, NFET_UM, CLOCK_MHZ, phases.PLATE_WIDTHS):
+            yield Candidate(flying, output, pfet, nfet, clock, plate_n_um=phases.PLATE_RATIO * plate, plate_p_um=plate)
 
 
-def size(evaluator, load, vdd_range=None):
-    """The candidate of least area that meets every binding row; ties go to the higher efficiency at tt."""
+# rows that the measured overhead of the oscillator and phase generator can put out of every
+# candidate's reach; the sizer then sizes for the others and reports these as unmet
+OVERHEAD_ROWS = ("efficiency", "iq")
+
+
+def _search(evaluator, load, vdd_range, overhead_rows):
     best = None
     for candidate in candidates():
         if best is not None and macro_area(candidate) > best[0] + 1e-6:
             break
         candidate = evaluator.coupling_sides(candidate)
-        if candidate is None or check(evaluator, candidate, load, vdd_range, first=True):
+        if candidate is None or check(evaluator, candidate, load, vdd_range, first=True,
+                                      efficiency=overhead_rows, iq=overhead_rows):
             continue
         score = tt_efficiency(evaluator, candidate, load)
         if best is None or score > best[2] + 1e-9:
             best = (macro_area(candidate), candidate, score)
+    return best
+
+
+def unmet(evaluator, candidate, load, vdd_range=None):
+    """Failures of the overhead rows alone, with their margins."""
+    every = check(evaluator, candidate, load, vdd_range)
+    rest = check(evaluator, candidate, load, vdd_range, efficiency=False, iq=False)
+    return [line for line in every if line not in rest]
+
+
+def size(evaluator, load, vdd_range=None):
+    """The candidate of least area that meets every binding row; ties go to the higher efficiency at tt.
+
+    When no candidate meets the efficiency and no-load rows, which the oscillator and phase
+    generator set, the least area that meets every other row is chosen, and `unmet` names them.
+    """
+    best = _search(evaluator, load, vdd_range, True) or _search(evaluator, load, vdd_range, False)
     if best is None:
         largest = evaluator.coupling_sides(Candidate(max(FLYING_UNITS), max(OUTPUT_UNITS), max(PFET_UM), max(NFET_UM),
                                                      CLOCK_MHZ[len(CLOCK_MHZ) // 2]))
@@ -410,13 +473,21 @@ def tt_efficiency(evaluator, candidate, load):
 
 
 def pareto(evaluator, load, vdd_range=None):
-    """Candidates that no other beats on both area and efficiency at tt, meeting every other row."""
+    """Candidates that no other beats on both area and efficiency at tt, meeting every other row.
+
+    When no candidate meets the no-load row, which the oscillator and phase generator set, the
+    front is taken over the candidates that meet every row but efficiency and iq, as `size` does.
+    """
+    return _front(evaluator, load, vdd_range, True) or _front(evaluator, load, vdd_range, False)
+
+
+def _front(evaluator, load, vdd_range, iq):
     found = {}
     for candidate in candidates():
         candidate = evaluator.coupling_sides(candidate)
         if candidate is None:
             continue
-        if check(evaluator, candidate, load, vdd_range, first=True, efficiency=False):
+        if check(evaluator, candidate, load, vdd_range, first=True, efficiency=False, iq=iq):
             continue
         key = round(macro_area(candidate))
         score = tt_efficiency(evaluator, candidate, load)
@@ -463,6 +534,7 @@ def design_data(candidate, load, kit, devices=None):
         "switches": {"MPA": switch_p, "MPB": dict(switch_p), "MNA": switch_n, "MNB": dict(switch_n)},
         "clamps": {"MCPA": clamp_p, "MCPB": dict(clamp_p), "MCNA": clamp_n, "MCNB": dict(clamp_n)},
         "coupling": {"CPA": side_p, "CPB": dict(side_p), "CNA": side_n, "CNB": dict(side_n)},
+        "plate_driver": {"n_um": candidate.plate_n_um, "p_um": candidate.plate_p_um},
     }
 
 
@@ -480,7 +552,8 @@ def candidate_of(design):
     """The candidate a design file holds."""
     return Candidate(design["flying"]["units"], design["output"]["units"], design["switches"]["MPA"]["w_um"],
                      design["switches"]["MNA"]["w_um"], design["clock_mhz"],
-                     design["coupling"]["CPA"]["w_um"], design["coupling"]["CNA"]["w_um"])
+                     design["coupling"]["CPA"]["w_um"], design["coupling"]["CNA"]["w_um"],
+                     design["plate_driver"]["n_um"], design["plate_driver"]["p_um"])
 
 
 def load_inputs(limits_path, devices_path, kit):
@@ -534,4 +607,7 @@ def report(evaluator, candidate, load, vdd_range=None):
                      f"{loaded['dropout_ua']:.1f} | {heavy_text} |")
     lines += ["", f"efficiency at tt and {(_supplies(rows['efficiency']) or [1.8])[0]:g} V: "
               f"{tt_efficiency(evaluator, candidate, load):.1f} %"]
+    missed = unmet(evaluator, candidate, load, vdd_range)
+    if missed:
+        lines += ["", "unmet with the measured overhead, margins included:", *(f"- {line}" for line in missed)]
     return lines

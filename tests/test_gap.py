@@ -113,6 +113,24 @@ def test_switch_on_through_the_window_is_a_whole_overlap():
     assert found["MPB off to MNB on"] > 0
 
 
+@pytest.mark.parametrize("part, stuck", [(0.905, True), (0.895, False)])
+def test_switch_on_for_nearly_the_window_is_a_whole_overlap(part, stuck):
+    # MNA on but for one dip, as in the copy without the delay buffer at ss_cold from 0 V; a
+    # shorter share of the window leaves it a switch with too few edges to judge
+    time, values = four_phase()
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    start, stop = time[inside][0], time[inside][-1]
+    dip = start + part * (stop - start)
+    values["GNA"] = np.where((time > dip) & (time < stop - 0.5e-9), -1.8, -0.3)
+    if stuck:
+        found = measure.gaps(time, values, WINDOW)
+        assert found["MPA off to MNA on"] == pytest.approx(-(stop - start))
+        assert found["MPB off to MNB on"] > 0
+    else:
+        with pytest.raises(measure.MeasureError, match="MNA"):
+            measure.gaps(time, values, WINDOW)
+
+
 # edges that never come, and bad files
 
 def test_switch_that_never_turns_on_fails():

@@ -3,8 +3,9 @@ import collections
 import pytest
 
 from kulpumpsizer import netlist, phases
+from kulpumpsizer.layout.rows import Device
 
-INPUTS = {"CLK", "EN", "VDD", "VSS", "VSR", "HOLD"}
+INPUTS = {"CLK", "EN", "VDD", "VSS", "VSR", "HOLD", "VDDP"}
 
 
 def connections(devices):
@@ -35,11 +36,19 @@ def test_names_are_unique_and_ports_are_reached():
         assert port in channels or port in gates, port
 
 
+def test_plate_stage_takes_its_widths_and_refuses_a_narrow_one():
+    devices = {device.name: device for device in phases.circuit((5.0, 10.0))}
+    assert (devices["DTA_HN"].w, devices["DTA_RN"].w, devices["DTA_PUP"].w, devices["DTA_RP"].w) == (5.0, 5.0, 10.0, 10.0)
+    with pytest.raises(phases.PhasesError):
+        phases.circuit((0.3, 10.0))
+
+
 def test_drivers_keep_long_channels_and_the_plate_stage_sits_on_the_rail():
     devices = {device.name: device for device in phases.circuit()}
     for side in ("DTA", "DTB"):
         assert devices[f"{side}_RN"].source == "VSR" and devices[f"{side}_RP"].source == "VSR"
         assert devices[f"{side}_HN"].source == "VSS"
+        assert devices[f"{side}_PUP"].source == "VDDP"
         assert devices[f"{side}_RN"].gate == f"{side}_RAIL_N"
         assert devices[f"{side}_HN"].gate == f"{side}_HOLD_N"
         assert all(devices[f"{side}_{name}"].l >= 0.3 for name in ("PUP", "RN", "RP", "HN"))
@@ -105,3 +114,60 @@ def test_gate_cell_netlist_names_only_its_ports(name):
     gates, channels = connections(build())
     inner = (set(gates) | set(channels)) - set(ports)
     assert all(net.startswith("X_") for net in inner), inner
+
+
+# placement of the layout
+
+def _chain(names):
+    # each group drives the next through one switching net, and BIAS feeds them all
+    devices = []
+    for index, group in enumerate(names):
+        devices.append(Device(f"{group}_N", "nfet", 0.42, 0.18, 1, f"NET{index + 1}", f"NET{index}", "VSS"))
+        devices.append(Device(f"{group}_P", "pfet", 0.42, 0.18, 1, f"NET{index + 1}", f"NET{index}", "VDD"))
+    devices.append(Device("BIAS_N", "nfet", 0.42, 8.0, 1, "VBN", "VBN", "VSS"))
+    return devices
+
+
+def _groups(order):
+    found = []
+    for name in order:
+        group = name.split("_")[0]
+        if not found or found[-1] != group:
+            found.append(group)
+    return found
+
+
+@pytest.mark.parametrize("given", [["A", "C", "B", "D"], ["D", "B", "C", "A"]])
+def test_placement_puts_a_chain_in_order_from_either_start(given):
+    chain = ["A", "B", "C", "D"]
+    devices = [device for device in _chain(chain) if device.name.split("_")[0] in given + ["BIAS"]]
+    # the devices come in the scrambled group order, with the chain's nets unchanged
+    devices.sort(key=lambda device: (given + ["BIAS"]).index(device.name.split("_")[0]))
+    groups = _groups(phases.placement(devices))
+    assert groups[-1] == "BIAS"
+    assert groups[:-1] in (chain, chain[::-1])
+
+
+def test_placement_keeps_every_device_and_group_whole_and_shortens_the_cell_wiring():
+    devices = phases.circuit()
+    order = phases.placement(devices)
+    assert sorted(order) == sorted(device.name for device in devices)
+    groups = _groups(order)
+    assert len(groups) == len(set(groups))
+    assert groups[-2:] == ["POR", "BIAS"]
+
+    def cost(names):
+        _, nets, widths = phases.groups_and_nets(devices)
+        return phases.wiring(_groups(names), nets, widths)
+
+    circuit_order = [device.name for device in devices]
+    late = [name for name in circuit_order if name.startswith(phases.PLACED_LAST)]
+    plain = [name for name in circuit_order if name not in late] + late
+    assert cost(order) < 0.8 * cost(plain)
+
+
+def test_quiet_nets_weigh_less():
+    assert phases._weight("RESET") == phases.QUIET_WEIGHT
+    assert phases._weight("SYNC1_MASTER") == phases.QUIET_WEIGHT
+    assert phases._weight("CLOCK_B") == 1.0
+    assert phases._weight("P4_N") == 1.0

@@ -65,14 +65,49 @@ def test_plan_design_fails_only_at_the_other_supply(evaluator):
 
 # the chosen design
 
-def test_committed_design_meets_every_row(evaluator, chosen):
-    assert sizing.check(evaluator, chosen, LOAD) == []
+def test_committed_design_meets_every_row_but_the_overhead_rows(evaluator, chosen):
+    assert sizing.check(evaluator, chosen, LOAD, efficiency=False, iq=False) == []
+    missed = sizing.unmet(evaluator, chosen, LOAD)
+    assert missed == sizing.check(evaluator, chosen, LOAD)
+    assert all(": efficiency " in line or ": iq " in line for line in missed)
+
+
+def test_plate_width_outside_the_measured_range_is_refused(evaluator, chosen):
+    for width in (9.5, 20.5):
+        wider = dataclasses.replace(chosen, plate_p_um=width, plate_n_um=width / 2)
+        failures = sizing.check(evaluator, wider, LOAD)
+        assert failures and "outside the 10 to 20 um" in failures[-1], failures
+    inside = dataclasses.replace(chosen, plate_p_um=15.0, plate_n_um=7.5)
+    assert not any("outside" in line for line in sizing.check(evaluator, inside, LOAD))
+
+
+def test_plate_stage_is_in_series_with_every_transfer(evaluator, chosen):
+    # review finding T6: the last plate stage's on-resistance adds to the switch's in both paths
+    table = evaluator.devices
+    wide = evaluator.figures(dataclasses.replace(chosen, plate_p_um=20.0, plate_n_um=10.0), "ss_hot", 1.62, LOAD)
+    narrow = evaluator.figures(dataclasses.replace(chosen, plate_p_um=10.0, plate_n_um=5.0), "ss_hot", 1.62, LOAD)
+    step_p = table.ron("ss_hot", "pfet_01v8", 1.62) * (1 / 10.0 - 1 / 20.0)
+    step_n = table.ron("ss_hot", "nfet_01v8", 1.62) * (1 / 5.0 - 1 / 10.0)
+    assert narrow["r_charge_ohm"] - wide["r_charge_ohm"] == pytest.approx(step_p, rel=1e-9)
+    assert narrow["r_transfer_ohm"] - wide["r_transfer_ohm"] == pytest.approx(step_n, rel=1e-9)
+    assert step_p > 0 and step_n > 0
+    assert narrow["vout_max_v"] > wide["vout_max_v"] + 1e-3
 
 
 def test_size_gives_the_committed_design(evaluator):
     found = sizing.size(evaluator, LOAD)
     data = sizing.design_data(found, LOAD, "sky130A", evaluator.devices)
     assert data == json.loads(DESIGN.read_text())
+
+
+def test_pareto_front_falls_back_without_the_no_load_row(evaluator, chosen):
+    # no candidate meets iq with the measured overhead, so the front is taken over the
+    # candidates that meet every row but efficiency and iq, and it starts at the sized design
+    front = sizing.pareto(evaluator, LOAD)
+    assert front and front[0][0] == round(sizing.macro_area(chosen))
+    areas = [area for area, _, _ in front]
+    scores = [score for _, _, score in front]
+    assert areas == sorted(set(areas)) and scores == sorted(set(scores))
 
 
 def test_smaller_designs_fail(evaluator, chosen):
@@ -127,7 +162,9 @@ def test_row_just_past_its_limit(evaluator, chosen, row):
             limits = json.loads(json.dumps(saved))
             limits["rows"][row][bound] = exact + (shift if bound == "max" else -shift)
             evaluator.limits = limits
-            failures = sizing.check(evaluator, chosen, LOAD)
+            # the overhead rows may miss on their own, so only this row's failures count
+            failures = [line for line in sizing.check(evaluator, chosen, LOAD)
+                        if f": {row} " in line or line.startswith(row)]
             assert bool(failures) == fails, (row, shift, failures)
     finally:
         evaluator.limits = saved
@@ -233,3 +270,32 @@ def test_devices_without_a_corner(tmp_path):
 def test_specification_no_design_meets(tmp_path):
     text = LIMITS_TEXT.replace("max = -1.40", "max = -1.70", 1)
     assert "no design meets" in sized_with(tmp_path, limits_text=text)
+
+
+@pytest.mark.parametrize("nfet", [9.9, 10.1])
+def test_plate_nfet_off_the_measured_ratio_is_refused(evaluator, chosen, nfet):
+    # the stage's charge is measured with its nfet at half the pfet width
+    other = dataclasses.replace(chosen, plate_n_um=nfet)
+    failures = sizing.check(evaluator, other, LOAD)
+    assert failures and "measured with the nfet at 0.5" in failures[-1], failures
+
+
+def test_overhead_current_against_the_table_rows(evaluator, chosen):
+    # hand sum at tt and 1.8 V, a measured supply, with the oscillator's current interpolated
+    # in 1/L between the two drawn lengths; the drawn length is on a 0.5 um grid and the
+    # evaluator's is not, hence 1%
+    rows = {}
+    for line in DEVICES.read_text().splitlines():
+        fields = line.split(",")
+        if len(fields) == 8 and fields[0] == "tt" and fields[4] == "1.8":
+            rows[(fields[1], fields[3])] = float(fields[5])
+    short, long = rows[("osc_supply_a", "4")], rows[("osc_supply_a", "8")]
+    length = design.load(DESIGN)["oscillator"]["resistor_l_um"]
+    oscillator = long + (short - long) * (1 / length - 1 / 8) / (1 / 4 - 1 / 8)
+    freq = 3.0e6
+    expected = (rows[("logic_static_a", "")] + oscillator
+                + (rows[("logic_charge_c", "")] + rows[("plate_charge_c_per_um", "")] * chosen.plate_p_um) * freq)
+    assert evaluator.overhead_current(chosen, "tt", 1.8, freq) == pytest.approx(expected, rel=0.01)
+    figures = evaluator.figures(chosen, "tt", 1.8, LOAD, freq=freq)
+    assert figures["overhead_ua"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert figures["overhead_ua"] < figures["idd_ua"]

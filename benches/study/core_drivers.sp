@@ -18,6 +18,8 @@
 .csparam supply = {vdd}
 .csparam from = {settle * period}
 .csparam to = {(settle + periods) * period}
+* the run goes a little past the window, so that a measure at its end falls inside the run
+.csparam stop = {(settle + periods) * period + 2 * edge}
 .csparam last = {(settle + periods - 1) * period}
 .csparam cycle = {period}
 .csparam gap = {dead}
@@ -79,7 +81,7 @@ iload 0 vneg {iload}
 
 .control
 set num_threads=1
-tran 0.1n $&to uic
+tran 0.1n $&stop uic
 
 * supply currents in uA over whole periods
 let plates_ua = -1e6 * i(vplates)

@@ -1,6 +1,6 @@
 import pathlib
 
-from kulpumpsizer import design as design_file, oscillator, phases
+from kulpumpsizer import design as design_file, netlist, oscillator, phases
 from kulpumpsizer.layout import core, rows, tech
 
 GENERATOR = "python3 -m kulpumpsizer layout"
@@ -13,7 +13,7 @@ def osc(layout, design):
 
 
 def phase_generator(layout, design):
-    devices = phases.circuit()
+    devices = phases.circuit(netlist.plate_widths(design))
     return rows.block(layout, "negpump_phases", devices, list(phases.PORTS), order=phases.placement(devices))
 
 

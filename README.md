@@ -13,13 +13,15 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `python3 -m kulpumpsizer characterise` | simulates single devices at the five locked corners into design/devices.csv |
+| `python3 -m kulpumpsizer characterise` | simulates single devices at the five locked corners into design/devices.csv, with the rows of design/overhead.csv |
+| `python3 -m kulpumpsizer overhead` | draws negpump_phases at two plate-stage widths and negpump_osc at two resistor lengths, extracts them and measures their supply current per unit into design/overhead.csv (`make overhead`, 17 minutes with seven runs at once on 8 cores, outside CI) |
 | `python3 -m kulpumpsizer size` | chooses the macro's sizes from the limits and the device table and writes design/negpump.json; `--load-ua`, `--vdd-min`, `--vdd-max` and `--pareto` |
-| `python3 -m kulpumpsizer predict --corner NAME` | predicted output, ripple, supply current and efficiency of the design at one corner |
+| `python3 -m kulpumpsizer predict --corner NAME` | predicted output, ripple, supply current, the measured overhead's share of it (overhead_ua) and efficiency of the design at one corner |
 | `python3 -m kulpumpsizer netlist`, `layout` | the cell netlists and layouts from the design |
 | `python3 -m kulpumpsizer plates NETLIST` | the flying plates' couplings of an extracted core against their bounds |
 | `python3 -m kulpumpsizer bench osc`, `bench fit` | the oscillator's bench at each corner and the core's fit bench at tt, run by signoff |
 | `benches/phases.sp` with `bench phases_post` | the phase generator on the extracted core, clocked by the oscillator, and its gap measurement, run by signoff |
+| `benches/supply.sp` with `bench supply_post` | the supply current of the oscillator, the phase generator's logic, its last plate stage and the core apart, in steady state, with the efficiency and the prediction's error, run by signoff |
 
 `make sized` refreshes the committed device table and design, `make plots` the manual's plot, and `make crossings` runs the oscillator's bench at the crossings of the ranges outside CI (`signoff/crossings.toml`). `make study` runs the studies of benches/study, which drive the core alone from ideal sources; they are not part of sign-off or CI, and the page Recorded runs of the manual holds their figures.
 
