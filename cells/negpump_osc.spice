@@ -7,7 +7,7 @@ XMNOR1 RUNB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 
 XMNOR2 RUNB KEEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XMPRUN RUN RUNB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 XMNRUN RUN RUNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XMR1 VR RUNB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMR1 VR RUNB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XMP2 VBN VBP VR VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.28 as=0.425 pd=2.28 ps=3.425 m=4
 XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.285 as=0.285 pd=2.57 ps=2.57

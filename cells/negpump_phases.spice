@@ -9,7 +9,8 @@ XPOR_FEEDBACK POR_HOLD RESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1
 XPOR_OUT_N RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XPOR_OUT_P RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XBIAS_S1 VDD VSS BIAS_S1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XBIAS_S2 BIAS_S1 VSS VBN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XBIAS_S2 BIAS_S1 VSS BIAS_S2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XBIAS_S3 BIAS_S2 VSS VBN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XBIAS_ND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XBIAS_NM VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XBIAS_PD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -199,43 +200,43 @@ XPLATEB_NA PLATE_B LATE_BN PLATEB_S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad
 XPLATEB_NB PLATEB_S RESETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XHOLDB_N HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XHOLDB_P HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XDTA_N1 DTA_1 PLATE_A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XDTA_P1 DTA_1 PLATE_A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_N2 DTA_2 DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_P2 DTA_2 DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTA_N1 DTA_1 PLATE_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.1425 as=0.1425 pd=1.57 ps=1.57
+XDTA_P1 DTA_1 PLATE_A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_N2 DTA_2 DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_P2 DTA_2 DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTA_PUP TA DTA_2 VDDP VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTA_GRN_PA DTA_GRN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GRN_PB DTA_RAIL_N HOLD DTA_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GRN_NA DTA_RAIL_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_GRN_NB DTA_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_GRP_PA DTA_RAIL_P DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GRP_PB DTA_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GRP_NA DTA_RAIL_P DTA_2 DTA_GRP_S VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_GRP_NB DTA_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_GHN_PA DTA_GHN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GHN_PB DTA_HOLD_N HOLD_B DTA_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTA_GHN_NA DTA_HOLD_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTA_GHN_NB DTA_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRN_PA DTA_GRN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRN_PB DTA_RAIL_N HOLD DTA_GRN_S VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRN_NA DTA_RAIL_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_GRN_NB DTA_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_GRP_PA DTA_RAIL_P DTA_2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRP_PB DTA_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GRP_NA DTA_RAIL_P DTA_2 DTA_GRP_S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_GRP_NB DTA_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_GHN_PA DTA_GHN_S DTA_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GHN_PB DTA_HOLD_N HOLD_B DTA_GHN_S VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTA_GHN_NA DTA_HOLD_N DTA_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTA_GHN_NB DTA_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDTA_RN TA DTA_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
 XDTA_RP TA DTA_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
 XDTA_HN TA DTA_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
-XDTB_N1 DTB_1 PLATE_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XDTB_P1 DTB_1 PLATE_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_N2 DTB_2 DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_P2 DTB_2 DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XDTB_N1 DTB_1 PLATE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.1425 as=0.1425 pd=1.57 ps=1.57
+XDTB_P1 DTB_1 PLATE_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_N2 DTB_2 DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_P2 DTB_2 DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XDTB_PUP TB DTB_2 VDDP VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
-XDTB_GRN_PA DTB_GRN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GRN_PB DTB_RAIL_N HOLD DTB_GRN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GRN_NA DTB_RAIL_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_GRN_NB DTB_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_GRP_PA DTB_RAIL_P DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GRP_PB DTB_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GRP_NA DTB_RAIL_P DTB_2 DTB_GRP_S VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_GRP_NB DTB_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_GHN_PA DTB_GHN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GHN_PB DTB_HOLD_N HOLD_B DTB_GHN_S VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XDTB_GHN_NA DTB_HOLD_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XDTB_GHN_NB DTB_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRN_PA DTB_GRN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRN_PB DTB_RAIL_N HOLD DTB_GRN_S VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRN_NA DTB_RAIL_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_GRN_NB DTB_RAIL_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_GRP_PA DTB_RAIL_P DTB_2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRP_PB DTB_RAIL_P HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GRP_NA DTB_RAIL_P DTB_2 DTB_GRP_S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_GRP_NB DTB_GRP_S HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_GHN_PA DTB_GHN_S DTB_1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GHN_PB DTB_HOLD_N HOLD_B DTB_GHN_S VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XDTB_GHN_NA DTB_HOLD_N DTB_1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XDTB_GHN_NB DTB_HOLD_N HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XDTB_RN TB DTB_RAIL_N VSR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57
 XDTB_RP TB DTB_RAIL_P VSR VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=0.7 as=1.425 pd=5.28 ps=10.57 m=2
 XDTB_HN TB DTB_HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.425 as=1.425 pd=10.57 ps=10.57

@@ -1047,3 +1047,115 @@ The reader also found the driver's docstring claiming that every gate of the las
 stages from the input (the pfet of the transmission gate is three), and two tests that still
 named the old driver. Both were corrected. Not run: ss_hot, ff_cold, mismatch, supply ramps,
 and the changed cell after layout and extraction.
+
+Review of the second drive-power cut
+------------------------------------
+
+The second cut draws negpump_phases as five blocks joined in one row (``phases.BLOCKS``,
+``rows.join``), fills the notch that two close via landings of one join column left on met3,
+halves the plate driver's earlier stages and low-side gates, uses three bias pfets instead of
+two, and lets the sizer hold the efficiency and no-load rows at their limits before it drops
+them. A helper that did not write it read the diff and tried to break it with short Python runs
+of one core: the layout drawn by the project's generator and judged with its own klayout.db
+region checks (width, space, notch and area on li to met3, via spacing and enclosure, n-well),
+not the signoff deck, and the sizer on the new device table. It ran no ngspice and no LVS.
+Its scripts lie in build/review_f and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 22 22 20 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - F1
+     - VDD ran on one 0.3 um track
+     - serious
+     - The blocks were 15.3 to 19.9 um tall, so their VDD rails never faced each other and
+       ``join`` carried VDD on one channel track of 427 um, about 180 Ohm, with a 0.5 um pin
+     - ``rows.block`` takes a least height and widens its channel to reach it, and the phase
+       generator draws every block as tall as the tallest, so the rails meet along the whole
+       top edge
+     - signoff drc, lvs and pex of negpump_phases; the joined cell's VDD pin is the rail
+     - fixed
+   * - F2
+     - VDDP and VSR ran the length of the cell on single tracks
+     - serious
+     - The plate driver of TB saw about 178 Ohm of VDDP track against 73 Ohm before, 29% on top
+       of the 10 um pull-up's 622 Ohm at tt, on the edge that sets the least gap; VSR added as
+       much to the plate driver of TA
+     - ``join`` takes a number of channel lines for a net, and VDDP and VSR take four each
+       (1.8 um of met2, about 30 Ohm)
+     - phases bench on the final layout (:doc:`phases`, section Results)
+     - fixed
+   * - F3
+     - The cell is a third larger and the area model does not count it
+     - minor
+     - 10,888 um2 became about 15,500 um2, and ``macro_area`` gives the phase generator no area
+     - none yet; the top cell's area row judges the assembled macro
+     - negpump:spec:area
+     - open
+   * - F4
+     - ``--pareto`` and ``size`` disagreed
+     - minor
+     - The front dropped the no-load row at once and began at 56,599 um2, which misses it at
+       its limit (20.8 uA at ff_hot and 1.95 V), while ``size`` chose 58,509 um2
+     - ``pareto`` takes the same three tiers
+     - test_pareto_front_falls_back_without_the_no_load_row
+     - fixed
+   * - F5
+     - The report's heading did not say which tier chose the design
+     - cosmetic
+     - A design within the limits was listed as unmet with margins included
+     - the heading says whether the two rows are within their limits
+     - read in the size report
+     - fixed
+   * - F6
+     - The tier test depends on the data
+     - minor
+     - It fails once a cut meets the no-load margin
+     - it is written against the committed design, as the other sizing tests are
+     - test_overhead_rows_are_held_at_their_limits_before_they_are_dropped
+     - holds
+   * - F7
+     - Slower steps lengthen the dead time beyond the sizer's 20 ns
+     - minor
+     - From the manual's gaps scaled by 1.5, switch to switch becomes about 21 ns at tt and 46
+       ns at ss_cold, so the predicted conduction time is optimistic at the slow corners
+     - none yet; the top cell's load bench judges vout and ripple with the real dead time
+     - kulpumpsizer:case:dead_time
+     - open
+   * - F8
+     - The manual still said the bias stack was cut to two
+     - cosmetic
+     - section Hand calculation of the delay step against the circuit table
+     - reworded
+     - read
+     - fixed
+   * - F9
+     - The met2 part of the notch fill never runs
+     - cosmetic
+     - a pin lies at least 650 nm from its track, above the 510 nm threshold
+     - kept, because it costs nothing and covers a block with pins nearer its top
+     - none
+     - holds
+   * - F10
+     - ``phases.blocks`` accepted a block group that matches no device and an empty block
+     - cosmetic
+     - an empty block failed later in ``rows.block`` without naming itself
+     - both raise PhasesError naming the group or block
+     - test_a_block_group_without_devices_fails
+     - fixed
+
+Things that did not break: every device lands in exactly one block and every net that crosses
+blocks is a port of each block it touches (255 devices, 14 such nets); the notch fill left no
+error in a sweep of a pin 150 to 1000 nm below the top, nor in 120 joins of two to four real
+blocks, and two nets' columns side by side in one gap did not short; the whole cell was clean on
+those checks at plate widths 10, 15, 20 and 0.84 um. Pins less than 475 nm apart in one gap of a
+join would give met2 spacing errors; real blocks keep a 500 nm pitch, and this is not from the
+change. By the helper's hand RC figures at tt no node of the plate driver became too weak: the
+slowest, the pull-up's gate at 20 um, gains 20 to 60 ps against a plate edge of about 2 ns.

@@ -225,7 +225,8 @@ design file. The dead time is 20 ns a half period. The oscillator's and the phas
 currents are measured on extracted variants (section Measured overhead), and a candidate whose
 resistor length, plate-stage width or supply lies outside the measured range is refused. When
 no candidate meets the efficiency and no-load rows with that overhead, the sizer chooses the
-least area that meets every other row and lists the two rows as unmet in its report.
+least area that meets them at their limits, and failing that the least area that meets every
+other row (the text after the tables below gives the case of the committed design).
 
 The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv as committed:
 
@@ -237,7 +238,7 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
    * - CA, CB
      - 10 units of 30 by 30 um each, 18.2 pF at tt, 4 rows of 5
    * - output capacitor
-     - 18 units of 30 by 30 um on one plate, 3 rows of 6
+     - 20 units of 30 by 30 um on one plate, 4 rows of 5
    * - MPA, MPB
      - 12 / 0.3 um, 2 fingers
    * - MNA, MNB
@@ -249,9 +250,9 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
    * - last plate stage
      - 5 / 10 um (nfet / pfet) at L 0.3 um
    * - clock
-     - 3.5 MHz at tt, a 3-stage ring with a 5.5 um bias resistor
+     - 3.25 MHz at tt, a 3-stage ring with a 6 um bias resistor
    * - macro area
-     - 56,599 um2 by the area model
+     - 58,509 um2 by the area model
 
 .. list-table:: Predicted figures at 10 uA
    :header-rows: 1
@@ -266,108 +267,110 @@ The sized design, from ``python3 -m kulpumpsizer size`` with design/devices.csv 
      - drop-out load (uA)
    * - tt
      - 1.62
-     - 2.97
-     - -1.513
-     - -1.529
+     - 2.76
+     - -1.507
+     - -1.523
      - 26.8
-     - 10.9
-     - 21.6
+     - 9.3
+     - 20.1
    * - tt
      - 1.95
-     - 3.90
-     - -1.866
-     - -1.879
-     - 21.0
-     - 18.3
-     - 28.3
-   * - ss_cold
-     - 1.62
-     - 2.29
-     - -1.469
-     - -1.494
-     - 42.4
-     - 8.3
-     - 14.7
-   * - ss_cold
-     - 1.95
-     - 3.35
-     - -1.843
-     - -1.860
-     - 29.5
-     - 15.2
-     - 21.6
-   * - ss_hot
-     - 1.62
-     - 2.89
-     - -1.495
-     - -1.513
-     - 28.9
-     - 11.0
-     - 18.6
-   * - ss_hot
-     - 1.95
      - 3.62
-     - -1.848
-     - -1.863
+     - -1.861
+     - -1.874
+     - 21.0
+     - 15.5
+     - 26.3
+   * - ss_cold
+     - 1.62
+     - 2.13
+     - -1.460
+     - -1.484
+     - 42.5
+     - 7.0
+     - 13.7
+   * - ss_cold
+     - 1.95
+     - 3.11
+     - -1.837
+     - -1.854
+     - 29.5
+     - 12.8
+     - 20.0
+   * - ss_hot
+     - 1.62
+     - 2.69
+     - -1.488
+     - -1.506
+     - 28.9
+     - 9.3
+     - 17.3
+   * - ss_hot
+     - 1.95
+     - 3.36
+     - -1.842
+     - -1.857
      - 24.0
-     - 17.6
-     - 23.3
+     - 14.9
+     - 21.6
    * - ff_cold
      - 1.62
-     - 2.92
-     - -1.524
-     - -1.539
+     - 2.71
+     - -1.518
+     - -1.533
      - 25.6
-     - 10.6
-     - 23.8
+     - 9.0
+     - 22.1
    * - ff_cold
      - 1.95
-     - 4.05
-     - -1.878
-     - -1.889
-     - 18.9
-     - 19.0
-     - 33.1
+     - 3.76
+     - -1.874
+     - -1.885
+     - 18.8
+     - 16.0
+     - 30.7
    * - ff_hot
      - 1.62
-     - 3.66
-     - -1.538
-     - -1.549
+     - 3.40
+     - -1.534
+     - -1.545
      - 17.1
-     - 14.6
-     - 29.8
+     - 12.5
+     - 27.7
    * - ff_hot
      - 1.95
-     - 4.42
-     - -1.881
-     - -1.890
+     - 4.11
+     - -1.878
+     - -1.887
      - 14.7
-     - 22.9
-     - 36.1
+     - 19.4
+     - 33.5
 
-With the measured overhead of the first cut (section Measured overhead) the predicted efficiency
-at tt and 1.8 V is 38.7%, and the no-load current passes the iq row's 20 uA less its 15%
-margin at 1.95 V at ss_hot, tt, ff_cold and ff_hot (22.9 uA at worst), so no candidate of the
-grid meets the iq row. The sizer then chooses the least area that meets every other row, which
-is the design it chose with the budgeted overhead but with the 10 um plate stage, and its
-report lists the four unmet points. Before the cut the efficiency was 34.7% and the no-load
+With the measured overhead of the second cut (section Measured overhead) the predicted
+efficiency at tt and 1.8 V is 42.4%. No candidate of the grid keeps the no-load current within
+the iq row's 20 uA less its 15% margin at every point, so the sizer holds the efficiency and iq
+rows at their limits alone and takes the least area that meets them there. That is the design
+above, with 20 output units at 3.25 MHz, whose no-load current is 19.4 uA at worst (ff_hot,
+1.95 V). The least area that meets every other row, 18 units at 3.5 MHz (56,599 um2), would
+draw 20.8 uA there. Only when no candidate meets the two rows at their limits does the sizer
+choose the least area that meets every other row, and its report says which of the three it
+used. After the first cut the sizer chose that 3.5 MHz design at 38.7%, with 22.9 uA at worst;
+before the cut the efficiency was 34.7% and the no-load
 current 27.4 uA at worst. The drop-out load is the largest load that
 starts while soft start holds the plates at the least offset, and the datasheet states it as
-the load at which the pump drops out. The stretch row at 20 uA is met at tt and at the fast
-corners (-1.41 V at worst) and not at ss_cold and ss_hot at 1.62 V, where the drop-out loads
-are 14.7 and 18.6 uA. The plan's 14 units and 40 pF with the plan's input spread fail the
+the load at which the pump drops out. The stretch row at 20 uA is met at the fast corners (-1.420 V at
+worst) and, by 2 mV, not at tt at 1.62 V (-1.398 V), nor at ss_cold and ss_hot at 1.62 V, where
+the drop-out loads are 13.7 and 17.3 uA. The plan's 14 units and 40 pF with the plan's input spread fail the
 ripple row at the slow corners at 1.95 V (53.3 and 50.4 mV at 1.66 MHz), which is finding S4.
-With the oscillator's clocks the slow corners run at 3.35 and 3.62 MHz at 1.95 V, and the sizer
+With the oscillator's clocks the slow corners run at 3.11 and 3.36 MHz at 1.95 V, and the sizer
 chose 10 units where it chose 12 with the input spread.
 
 ``--load-ua`` sizes for another load and ``--vdd-min`` with ``--vdd-max`` for another supply
 range in one command. ``--pareto`` prints the front of area against efficiency at tt among the
-candidates that meet every other row, or every row but efficiency and iq when none meets iq, as
-now. With the measured overhead it holds two points: the chosen design (56,599 um2, 38.7%)
-and one with two more output units at 3.25 MHz (58,509 um2, 40.2%), where the lower clock
-saves logic, plate and bias current and the larger output capacitor keeps the ripple. The
-second still fails iq. Every other larger candidate switches more bottom-plate and gate charge
-than it saves in drop.
+candidates that meet every other row, with the no-load row held as the sizer holds it. With the
+measured overhead of the second cut it holds one point, the chosen design (58,509 um2, 42.4%):
+every larger candidate that meets the no-load row at its limit switches more bottom-plate and
+gate charge than it saves in drop.
 
 .. figure:: model_efficiency.png
 
@@ -400,7 +403,7 @@ plate stage outside 10 to 20 um, its resistor outside 4 to 8 um or a supply outs
 1.95 V is refused, not estimated. Only the core's switches and clamps add leakage from the
 device table, because the measured static current already holds the phase generator's.
 
-.. list-table:: Overhead per unit, from design/overhead.csv (``make overhead`` of the first drive-power cut, 60 runs in 18 minutes with eight at once on 8 cores)
+.. list-table:: Overhead per unit, from design/overhead.csv (``make overhead`` of the second drive-power cut, 60 runs in 26 minutes with eight at once on 8 cores)
    :header-rows: 1
 
    * - corner
@@ -414,115 +417,117 @@ device table, because the measured static current already holds the phase genera
      - 1.62
      - 2.28
      - 1.18
-     - 0.43
-     - 1.91
-     - 18.5
+     - 0.29
+     - 1.65
+     - 17.0
    * - tt
      - 1.8
      - 3.18
      - 1.68
-     - 0.68
-     - 2.18
-     - 19.4
+     - 0.45
+     - 1.83
+     - 22.7
    * - tt
      - 1.95
      - 4.07
      - 2.21
-     - 0.92
-     - 2.41
-     - 22.2
+     - 0.61
+     - 2.09
+     - 19.8
    * - ss_cold
      - 1.62
      - 1.68
      - 0.83
-     - 0.39
-     - 1.87
-     - 17.6
+     - 0.26
+     - 1.61
+     - 16.9
    * - ss_cold
      - 1.8
      - 2.45
      - 1.22
-     - 0.64
-     - 2.10
-     - 19.4
+     - 0.43
+     - 1.79
+     - 19.8
    * - ss_cold
      - 1.95
      - 3.21
      - 1.65
-     - 0.91
-     - 2.31
-     - 20.5
+     - 0.61
+     - 1.91
+     - 27.1
    * - ss_hot
      - 1.62
      - 2.41
      - 1.30
-     - 0.39
-     - 1.99
-     - 18.4
+     - 0.26
+     - 1.69
+     - 19.4
    * - ss_hot
      - 1.8
      - 3.21
      - 1.80
-     - 0.57
-     - 2.27
-     - 19.5
+     - 0.39
+     - 1.93
+     - 20.7
    * - ss_hot
      - 1.95
      - 3.97
      - 2.30
-     - 0.76
-     - 2.52
-     - 23.9
+     - 0.51
+     - 2.14
+     - 23.1
    * - ff_cold
      - 1.62
      - 2.14
      - 1.09
-     - 0.47
-     - 1.90
-     - 17.0
+     - 0.31
+     - 1.61
+     - 17.3
    * - ff_cold
      - 1.8
      - 3.13
      - 1.60
-     - 0.79
-     - 2.16
-     - 17.8
+     - 0.52
+     - 1.82
+     - 21.0
    * - ff_cold
      - 1.95
      - 4.16
      - 2.17
-     - 1.11
-     - 2.40
-     - 20.1
+     - 0.74
+     - 2.03
+     - 20.6
    * - ff_hot
      - 1.62
      - 3.25
      - 1.78
-     - 0.60
-     - 2.10
-     - 17.7
+     - 0.42
+     - 1.79
+     - 20.7
    * - ff_hot
      - 1.8
      - 4.35
      - 2.47
-     - 0.84
-     - 2.41
-     - 19.8
+     - 0.59
+     - 2.06
+     - 22.1
    * - ff_hot
      - 1.95
      - 5.40
      - 3.15
-     - 1.08
-     - 2.66
-     - 28.0
+     - 0.75
+     - 2.30
+     - 24.2
 
-At tt and 1.8 V the logic's 2.18 pC a period is the charge of 1.21 pF, 7.6 uA at 3.5 MHz, and
-the last plate stage at 10 um takes 0.19 pC, 0.68 uA. Before the first cut of the drive power
-(the registers' own clock inverters and the circuit's order of placement) the logic took
-2.82 pC, 9.9 uA at 3.5 MHz, and the issue's schematic split had put 10.1 uA into it. The
-logic's charge rises by 26% from 1.62 to 1.95 V at tt, a little faster than VDD (20%).
-Current straight through gates on slow edges would do that, but the runs do not split the
-logic's charge by part.
+At tt and 1.8 V the logic's 1.83 pC a period is the charge of 1.02 pF, 5.96 uA at the sized
+clock of 3.25 MHz, and the last plate stage at 10 um takes 0.23 pC, 0.74 uA. The first cut of
+the drive power left the logic at 2.18 pC and the circuit before it took 2.82 pC; the issue's
+schematic split had put 10.1 uA into it. The second cut draws the cell as five joined blocks,
+halves the plate driver's earlier stages and low-side gates, and uses three bias pfets
+(:doc:`phases`). The logic's charge rises by 27% from 1.62 to 1.95 V at tt, a little faster
+than VDD (20%). Current straight through gates on slow edges would do that, but the runs do not
+split the logic's charge by part. The study benches/study/overhead_split/split.py does, on the
+schematic netlist (section Supply current of :doc:`phases`).
 
 ``kulpumpsizer predict`` with these figures gives the supply current of the extracted
 oscillator, phase generator and core within 4.1% of the supply bench at every corner, at 1.62,

@@ -73,8 +73,9 @@ The stage delay is t = C_node VDD / (2 I) and the clock f = k / (2 N t), with N 
   is 0.678 and holds what the equation leaves out: the sink's net current is below I and the
   node's capacitance is not linear.
 
-At tt the table gives 183.7 nA at 10 um, so 334 nA at the chosen 5.5 um, a node of 3.52 fF of
-devices and 8.6 fF of wiring, t = 32.6 ns and f = 3.47 MHz (tests/test_oscillator.py holds this
+At tt the table gives 183.7 nA at 10 um, so 306 nA at the chosen 6 um, a node of 3.52 fF of
+devices and 8.6 fF of wiring, t = 35.6 ns and f = 3.17 MHz for the sized clock of 3.25 MHz
+(tests/test_oscillator.py holds this
 hand calculation to the code within 5%). The resistor length is chosen on a 0.5 um grid for the
 nominal clock of the sizer, because a finer grid let the length hunt between two values as its
 own wiring moved in the layout. The ratio of each corner's clock to the typical does not depend
@@ -113,91 +114,92 @@ figures are from ``signoff sim signoff/negpump.toml osc`` with the design as com
      - stopped (nA)
    * - tt
      - 1.80
-     - 3.466
-     - 3.519
-     - 1.5
-     - 2.35
-     - 0.07
+     - 3.171
+     - 3.249
+     - 2.4
+     - 2.16
+     - 0.13
    * - ss_cold
      - 1.62
-     - 2.267
-     - 2.346
-     - 3.4
-     - 1.19
-     - 0.08
+     - 2.075
+     - 2.160
+     - 4.0
+     - 1.09
+     - 0.04
    * - ss_hot
      - 1.62
-     - 2.866
-     - 2.840
-     - 0.9
-     - 1.80
-     - 0.18
+     - 2.622
+     - 2.627
+     - 0.2
+     - 1.67
+     - 0.22
    * - ff_cold
      - 1.95
-     - 4.011
-     - 4.236
-     - 5.3
-     - 3.03
-     - 0.17
+     - 3.670
+     - 3.898
+     - 5.8
+     - 2.80
+     - 0.11
    * - ff_hot
      - 1.95
-     - 4.379
-     - 4.324
-     - 1.3
-     - 4.15
+     - 4.006
+     - 3.986
+     - 0.5
+     - 3.87
      - 0.38
    * - tt
      - 1.62
-     - 2.942
-     - 2.976
-     - 1.1
-     - 1.67
-     - 0.03
+     - 2.692
+     - 2.747
+     - 2.0
+     - 1.54
+     - 0.08
    * - tt
      - 1.95
-     - 3.858
-     - 3.916
-     - 1.5
-     - 3.04
-     - 0.03
+     - 3.530
+     - 3.615
+     - 2.3
+     - 2.81
+     - 0.05
    * - ss_cold
      - 1.95
-     - 3.319
-     - 3.436
-     - 3.4
-     - 2.31
-     - 0.06
+     - 3.037
+     - 3.175
+     - 4.3
+     - 2.14
+     - 0.12
    * - ss_hot
      - 1.95
-     - 3.585
-     - 3.477
-     - 3.1
-     - 3.06
-     - 0.24
+     - 3.281
+     - 3.226
+     - 1.7
+     - 2.86
+     - 0.23
    * - ff_cold
      - 1.62
-     - 2.890
-     - 2.980
-     - 3.0
-     - 1.55
-     - 0.16
+     - 2.644
+     - 2.748
+     - 3.8
+     - 1.43
+     - 0.02
    * - ff_hot
      - 1.62
-     - 3.620
-     - 3.598
-     - 0.6
-     - 2.43
-     - 0.49
+     - 3.313
+     - 3.318
+     - 0.1
+     - 2.25
+     - 0.46
 
-At each corner's own supply the clock spans 2.35 MHz (ss_cold) to 4.32 MHz (ff_hot), a spread of
-1.84 against 2, inside the plan's window of 2 to 4.5 MHz, which the own row osc_window holds.
+At each corner's own supply the clock spans 2.16 MHz (ss_cold) to 3.99 MHz (ff_hot), a spread of
+1.85 against 2, inside the plan's window of 2 to 4.5 MHz, which the own row osc_window holds.
 The locked row osc_freq holds the error to 20% at each corner, and the own row
 osc_freq_supplies at 1.62 and 1.95 V at every corner. The clock rises with VDD, so the slow
 corners at 1.95 V run faster than at their own supply, unlike the supply-independent current of
 finding S4.
 
 ``make crossings`` runs the same bench outside CI at the crossings of the ranges, with a device
-table of those corners (``characterise --limits signoff/crossings.toml``). The passive settings
+table of those corners (``characterise --limits signoff/crossings.toml``). The table below is of the
+earlier design with a 5.5 um resistor and was not run again for the 6 um one. The passive settings
 do not touch a MOS-only cell, so slow transistors with high passives give the ss_cold figures.
 
 .. list-table::
@@ -244,7 +246,45 @@ The fault ring_via_open (tests/faults/ring_via_open.patch) takes one via2 of rin
 the layout after the generator's trace, and LVS fails on it in the faults check of ``signoff
 run``.
 
-The oscillator draws 2.35 uA at tt and 4.15 uA at ff_hot and 1.95 V, against the plan's budget of
+The oscillator draws 2.16 uA at tt and 3.87 uA at ff_hot and 1.95 V, against the plan's budget of
 1.5 uA for the oscillator, the phase generator and the drivers together. Most of it is the ring's
 static current, because each stage's source runs all the time, and the wiring of the row layout
-(8.6 fF a node against 3.5 fF of devices) sets how large that current must be for 3.5 MHz.
+(8.6 fF a node against 3.5 fF of devices) sets how large that current must be for the clock.
+
+Stages with a pfet switch
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Two rings that switch the source as well as the sink were tried during the second drive-power
+cut, to remove the current that each stage's source passes into its sink while the node is low
+(about 1.5 I in the ring and I in the first buffer stage). In both, each stage was a pfet
+source of one unit and a 0.42 / 0.3 um pfet switch from VDD to the node, and a 0.42 / 0.3 um nfet
+switch and the sink from the node to VSS, with the first buffer stage built the same way at
+twice the current. Neither is in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sink
+     - run
+     - result
+   * - one unit (equal to the source)
+     - osc bench on the extracted cell at L 5.5 um, tt, ss_cold and ff_hot at 1.62, 1.8 and
+       1.95 V
+     - 4.64 MHz and 1.78 uA at tt and 1.8 V (3.52 MHz and 2.35 uA before), 4.42 MHz and 3.29 uA at
+       ff_hot and 1.95 V, 4.37 MHz at ss_cold and 1.8 V
+   * - one unit (equal to the source)
+     - schematic ring of the device table's runs (L 10 um, no wiring), tt
+     - no clock: the ring nodes rest between 0.3 and 1.0 V
+   * - two units
+     - osc bench on the extracted cell at L 5.5 um, every corner and supply
+     - the period varies by a factor of two to five from cycle to cycle at 10 of the 15 points,
+       and the bench fails them as unsteady
+   * - two units
+     - schematic ring (L 10 um) with 8.6 fF on each ring node, tt
+     - about 4.6 MHz with the nodes swinging 0 to 1.55 V
+
+With equal currents both switches conduct together while the input lies between the two
+thresholds, and the node then moves only by the difference of the two currents. The clock
+then follows that difference, which mismatch sets, and the ring without wiring stops. With the
+stronger sink the switched source node dumps its charge at each edge and the period is not
+steady. The present ring keeps its static current until a stage that avoids both is found.

@@ -100,14 +100,14 @@ Circuit
      - two delay steps a side, each a slow current-limited inverter on a gate load followed by
        a current-limited inverter that squares its edge
    * - bias
-     - two pfets of 0.42 / 16 um with their gates on VSS into an nfet diode (VBN), mirrored
-       into a pfet diode (VBP)
+     - three pfets of 0.42 / 16 um in series with their gates on VSS into an nfet diode (VBN),
+       mirrored into a pfet diode (VBP)
    * - power-on reset
      - a hold capacitor charged by a copy of the bias current, and an inverter with feedback
    * - plate drivers
-     - two inverters of 1 / 2 and 2 / 4 um (nfet / pfet) at L 0.3 um, then a last stage of a
+     - two inverters of 0.5 / 1 and 1 / 2 um (nfet / pfet) at L 0.3 um, then a last stage of a
        pfet of width W to VDDP, a transmission gate of a W / 2 nfet and a W pfet to VSR, and a
-       W / 2 nfet to VSS for hold, all at L 0.3 um, with NOR and NAND gates of 2 / 4 um on the
+       W / 2 nfet to VSS for hold, all at L 0.3 um, with NOR and NAND gates of 1 / 2 um on the
        low side; W comes from the design file (plate_driver), 10 um in the sized design
    * - shifter drivers
      - two stages of 0.42 / 0.84 and 1 / 2 um at L 0.3 um between VDD and VSS
@@ -121,33 +121,41 @@ to VSS at that moment.
 
 The logic gates are the project's own cells phases_inverter, phases_nand, phases_nor,
 phases_register, phases_limited_inverter and phases_and_or_invert. Each is drawn from the same
-builder as the generator and passes DRC, LVS and extraction on its own. The generator itself is
-drawn flat from those devices in one pfet row and one nfet row. The long-channel bias and reset
-devices are placed at the right end, because placed first they pushed the pfet row 150 um ahead
-of the nfet row and stretched every logic net after them. The other builders' groups are
-ordered by ``phases.placement``, which moves one group at a time to wherever it shortens the
-nets most, until no move helps. Each net counts by its span over the groups it joins, and a
-port's also by the run out to the nearer side. Nets that hold still while the pump runs (the
-reset, bias, hold, enable and register nets) count a tenth, so the gates that switch every
-period sit beside the gates they drive.
+builder as the generator and passes DRC, LVS and extraction on its own.
 
 Layout
 ------
 
-The cell is drawn by the row generator (kulpumpsizer/layout/rows.py). It uses met1 to met3, so
-it can't sit under the output capacitor, whose bottom plate is met3. The top cell will place it
-beside the capacitor arrays.
+The cell is five blocks side by side, each drawn by the row generator
+(kulpumpsizer/layout/rows.py) in one pfet row and one nfet row with its own channel, and joined
+by ``rows.join``. From left to right they are the plate driver of TA, the A side (its delay
+steps, phase gates and shifter drivers), the control block (clock inverters, registers,
+power-on reset, bias, enable and hold logic), the B side and the plate driver of TB
+(``phases.BLOCKS``). A net that stays inside a block runs only in that block's short channel.
+The clocks, the plate phases, the quiet control nets and the ports cross between blocks on
+tracks over them. Of the splits tried, this one put the least wiring on the switching nets.
+
+Inside each block the builders' groups are ordered by ``phases.placement``, which moves one
+group at a time to wherever it shortens the nets most, until no move helps. Each net counts by
+its span over the groups it joins, and a port's also by the run out to the nearer side. Nets
+that hold still while the pump runs (the reset, bias, hold, enable and register nets) count a
+tenth, so the gates that switch every period sit beside the gates they drive. The long-channel
+bias and reset devices go to the right end of the control block, because placed first they
+pushed the pfet row far ahead of the nfet row and stretched every logic net after them.
+
+The cell uses met1 to met3, so it can't sit under the output capacitor, whose bottom plate is
+met3. The top cell will place it beside the capacitor arrays.
 
 Results
 -------
 
 The figures come from the phases bench (benches/phases.sp), ``signoff sim signoff/negpump.toml
-phases`` on the extracted cells of the first drive-power cut (shared register clocks, the new
-placement and the 10 um plate stage). The bench clocks the extracted negpump_phases from the extracted negpump_osc, so each
+phases`` on the extracted cells of the second drive-power cut (the joined layout, the halved
+plate driver stages, three bias pfets and the 3.25 MHz design). The bench clocks the extracted negpump_phases from the extracted negpump_osc, so each
 corner runs at the oscillator's own frequency, and drives the extracted negpump_core with 40 pF
 and 10 uA on VNEG. VSR is tied to VSS and HOLD to VDD, so the plates go to VSS through the hold
 nfets. EN rises 50 ns
-after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 6 us. The gaps are taken
+after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 7 us. The gaps are taken
 over the last eight periods, as the four-phase timing of the plan defines them, by
 ``kulpumpsizer.measure.gaps``. A plate edge runs from its 10% to its 90% point, and ringing that
 returns to the band it left is no edge. A switch whose gate drive is on for 90% of the window or
@@ -166,42 +174,44 @@ drive-power cut).
      - plate 90% to switch on
      - least gap
    * - tt
-     - 3.52
-     - 14.81
-     - 8.18
-     - 4.28
-     - 4.28
+     - 3.25
+     - 17.90
+     - 8.71
+     - 7.78
+     - 7.78
    * - ss_cold
-     - 2.35
-     - 31.93
-     - 18.49
-     - 3.82
-     - 3.82
+     - 2.17
+     - 35.52
+     - 17.54
+     - 13.72
+     - 13.72
    * - ss_hot
-     - 2.84
-     - 22.50
-     - 12.30
-     - 5.19
-     - 5.19
+     - 2.63
+     - 27.64
+     - 13.51
+     - 11.01
+     - 11.01
    * - ff_cold
-     - 4.24
-     - 9.45
-     - 5.16
-     - 2.88
-     - 2.88
+     - 3.90
+     - 11.46
+     - 5.45
+     - 4.56
+     - 4.56
    * - ff_hot
-     - 4.32
-     - 9.94
-     - 5.37
-     - 3.26
-     - 3.26
+     - 3.99
+     - 11.82
+     - 5.39
+     - 4.55
+     - 4.55
 
-The least gap is always a plate's 90% point to its pfet turning on (TB risen to MPB on), and it
-is 2.88 ns or more at every corner, against the 2 ns that the buffer is sized for and the row's
-1 ns. Before the cut, in the clean-clone .ci/run of commit 9287dcf, it was 3.45 ns at ff_cold,
-5.06 ns at tt and 7.83 ns at ss_cold. The cut shortened the wiring of the A side's delay nodes
-(review finding E1) and narrowed the plate stage, and these runs do not tell the two apart.
-VNEG reaches -1.72 V at tt, -1.48 V at ss_cold and -1.89 V at ff_hot by the end of the runs.
+The least gap is always a plate's 90% point to its pfet turning on, and it is 4.55 ns or more
+at every corner, against the 2 ns that the buffer is sized for and the row's 1 ns. After the
+first cut (clean-clone .ci/run of that change) it was 2.88 ns at ff_cold, 4.28 ns at tt and
+3.82 ns at ss_cold. Less wiring on the delay nodes shortened each step, three bias pfets
+instead of two lengthened it by about half, and the switches are now off for 17.9 ns at tt and
+35.5 ns at ss_cold around each edge. Trial runs at ff_cold before the final layout gave 2.05 ns
+with two bias pfets and 3.87 ns with three. VNEG reaches -1.72 V at tt, -1.46 V at ss_cold and
+-1.89 V at ff_hot by the end of the runs.
 
 The bench limits ngspice's time step to 0.5 ns. With the default step the gaps came out up to
 2 ns smaller than with a fine one (5.94 ns at tt against 7.64 ns at 0.5 ns and 7.85 ns at
@@ -211,8 +221,12 @@ acted as a latch for one edge. An extracted run at 0.5 ns takes about 6 min on o
 The window matters while VNEG still moves. A trial with 4.5 us runs and the last six periods
 gave 0.17 ns at ss_cold from 0 V, where the window starts about four periods after the enable.
 There NA or NB passes VSS or VNEG by more than 0.3 V at the end of a plate edge, and a switch
-whose gate rests at its off level conducts by the definition, as the phase study found. The
-bench therefore keeps 6 us and eight periods, which ends near steady state at every corner.
+whose gate rests at its off level conducts by the definition, as the phase study found. With
+6 us runs at the 3.25 MHz design, the window at ss_cold from 0 V began 2.14 us into the run with
+VNEG at -1.25 V, and its first period gave 0.53 ns (TB risen to MPB on) where every later
+period gave 13.7 ns or more. The bench therefore runs 7 us, so that the last eight periods
+start near steady state at every corner. The gap during the start-up itself is the start-up
+bench's to judge (kulpumpsizer:case:startup_gap).
 
 Hand calculation of the delay step
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -259,9 +273,11 @@ plate driver, and the simulated figures come from the bench with its 0.5 ns step
 comparison, on that earlier layout with the default step, gave 17.4, 40.3 and 10.9 ns. The least gap is one step less the plate driver's delay to its 90% point,
 which the hand calculation does not hold.
 
-The wiring of the row layout is four to eight times the devices' own capacitance on these
-nodes, so the bias stack was cut from nine pfets of the study to two. With nine, one step took
-about 55 ns at tt and the switches were on for about 20 ns of each 142 ns half period.
+The wiring of the first row layout was four to eight times the devices' own capacitance on
+these nodes, so the bias stack was cut from nine pfets of the study to two. With nine, one step
+took about 55 ns at tt and the switches were on for about 20 ns of each 142 ns half period. The
+joined layout of the second drive-power cut has less wiring on the delay nodes, and the stack
+went back up to three pfets, which keeps the least gap near its former size.
 
 Supply current
 ^^^^^^^^^^^^^^
@@ -381,9 +397,71 @@ the run's own clock (idd_error_at_clock_pct).
 The logic's current fell by 23% at tt and 1.8 V (11.2 to 8.6 uA) and by 21% at ff_hot and
 1.95 V (16.8 to 13.2 uA), and the plate stage's by 0.1 to 0.6 uA. The efficiency at tt, 1.8 V
 and 10 uA rose from 34.6% to 38.6%, so phases_efficiency is met. The no-load current is within
-20 uA at every point but ff_hot at 1.95 V, where it is 22.5 uA, and phases_iq stands in the
+20 uA at every point but ff_hot at 1.95 V, where it is 22.5 uA, and phases_iq stood in the
 open items with that figure. The prediction is within 4.1% of the bench at every point and within
 1.0% at the run's own clock.
+
+The second cut draws the cell as five joined blocks with VDD on a rail along the whole top
+edge and VDDP and VSR on tracks four lines wide (section Layout), halves the plate driver's
+earlier stages and its low-side gates, and puts three pfets in the delay bias. With the new
+overhead table the sizer held the no-load row at its limit and chose 3.25 MHz with 20 output
+units (:doc:`model`, section Sizing). The third table is the same 30 points on the extracted
+cells of the second cut, from ``signoff sim signoff/negpump.toml supply --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.8,1.95 --at iload=0,10u --out
+build/supply_cut2`` (30 runs, eight at once on 8 cores in about 23 minutes). At 3.25 MHz the
+2.6 us run is too short at ss_cold and at ss_hot at 1.8 V, and those four points come from the
+same command with ``--corner ss_cold`` or ``--corner ss_hot``, ``--at vdd=1.8`` and ``--at
+stop=4u``.
+
+.. csv-table:: Supply current after the second cut, extracted oscillator, phase generator and core with 40 pF on VNEG
+   :header: corner, VDD (V), load (uA), clock (MHz), oscillator (uA), logic (uA), plate stage (uA), total (uA), efficiency (%), predicted (uA), error (%), error at the clock (%)
+
+   tt, 1.62, 0, 2.75, 1.63, 5.22, 2.40, 9.24, , 9.27, 0.3, 0.1
+   tt, 1.62, 10, 2.75, 1.63, 5.23, 12.35, 19.20, 48.6, 19.27, 0.3, 0.3
+   tt, 1.8, 0, 3.25, 2.25, 7.09, 3.13, 12.47, , 12.48, 0.1, 0.2
+   tt, 1.8, 10, 3.25, 2.25, 7.08, 13.05, 22.38, 42.5, 22.48, 0.5, 0.5
+   tt, 1.95, 0, 3.62, 2.88, 8.78, 3.79, 15.44, , 15.54, 0.6, 0.7
+   tt, 1.95, 10, 3.62, 2.88, 8.76, 13.79, 25.43, 37.7, 25.54, 0.4, 0.4
+   ss_cold, 1.62, 0, 2.17, 1.18, 4.05, 1.86, 7.08, , 7.00, 1.2, 0.5
+   ss_cold, 1.62, 10, 2.17, 1.18, 4.05, 11.70, 16.92, 53.7, 17.00, 0.4, 1.1
+   ss_cold, 1.8, 0, 2.73, 1.71, 5.78, 2.61, 10.10, , 9.92, 1.8, 0.2
+   ss_cold, 1.8, 10, 2.73, 1.71, 5.76, 12.56, 20.03, 46.7, 19.92, 0.6, 0.4
+   ss_cold, 1.95, 0, 3.18, 2.25, 7.44, 3.29, 12.97, , 12.80, 1.3, 0.4
+   ss_cold, 1.95, 10, 3.18, 2.25, 7.46, 13.13, 22.84, 41.6, 22.80, 0.1, 0.8
+   ss_hot, 1.62, 0, 2.63, 1.73, 5.13, 2.27, 9.12, , 9.34, 2.4, 0.6
+   ss_hot, 1.62, 10, 2.63, 1.73, 5.13, 12.19, 19.05, 48.3, 19.34, 1.5, 0.7
+   ss_hot, 1.8, 0, 2.98, 2.32, 6.62, 2.87, 11.81, , 12.20, 3.3, 0.8
+   ss_hot, 1.8, 10, 2.98, 2.32, 6.62, 12.82, 21.77, 43.1, 22.20, 2.0, 0.7
+   ss_hot, 1.95, 0, 3.23, 2.91, 8.06, 3.36, 14.33, , 14.88, 3.9, 0.7
+   ss_hot, 1.95, 10, 3.23, 2.91, 8.04, 13.27, 24.21, 39.1, 24.88, 2.8, 0.9
+   ff_cold, 1.62, 0, 2.76, 1.53, 5.22, 2.42, 9.16, , 8.96, 2.3, 0.8
+   ff_cold, 1.62, 10, 2.76, 1.53, 5.22, 12.40, 19.15, 49.2, 18.95, 1.0, 0.3
+   ff_cold, 1.8, 0, 3.41, 2.20, 7.40, 3.28, 12.88, , 12.56, 2.4, 0.0
+   ff_cold, 1.8, 10, 3.41, 2.20, 7.39, 13.24, 22.84, 42.0, 22.57, 1.2, 0.2
+   ff_cold, 1.95, 0, 3.90, 2.89, 9.43, 4.13, 16.45, , 15.97, 2.9, 0.1
+   ff_cold, 1.95, 10, 3.90, 2.89, 9.43, 14.11, 26.43, 36.5, 25.97, 1.7, 0.0
+   ff_hot, 1.62, 0, 3.32, 2.30, 7.03, 2.88, 12.22, , 12.47, 2.1, 0.3
+   ff_hot, 1.62, 10, 3.32, 2.30, 7.04, 12.86, 22.20, 42.7, 22.48, 1.2, 0.3
+   ff_hot, 1.8, 0, 3.72, 3.12, 9.09, 3.59, 15.79, , 16.12, 2.1, 0.1
+   ff_hot, 1.8, 10, 3.72, 3.12, 9.07, 13.57, 25.75, 37.2, 26.12, 1.4, 0.2
+   ff_hot, 1.95, 0, 3.99, 3.91, 10.94, 4.26, 19.10, , 19.44, 1.8, 0.4
+   ff_hot, 1.95, 10, 3.99, 3.91, 10.93, 14.30, 29.13, 33.1, 29.44, 1.1, 0.4
+
+The no-load current is 19.10 uA at worst (ff_hot, 1.95 V), so phases_iq is met at every
+corner and supply, and the efficiency at tt, 1.8 V and 10 uA is 42.5%. Against the first cut
+the logic's current at ff_hot and 1.95 V fell from 13.22 to 10.94 uA, of which the lower clock
+(3.99 against 4.32 MHz) accounts for about 0.9 uA, and the plate stage's from 5.12 to 4.26 uA.
+The prediction is within 3.9% of the bench at every point and within 1.1% at the run's own
+clock.
+
+A run of the supply split study (benches/study/overhead_split/split.py) at ff_hot, 1.95 V and
+no load on the first cut put the schematic phase generator's logic at 5.23 uA against 13.22 uA
+extracted. The wiring carried most of the logic's current, and the bias (0.98 uA), the plate
+drivers' earlier stages and low-side gates (0.91 uA a side) and the shifter drivers (1.10 uA
+together) the most of the rest. That is why the second cut went to the layout first.
+The same study on the second cut gives 4.07 uA of schematic logic against 10.94 uA extracted,
+with the bias at 0.65 uA and the plate drivers' earlier stages at 0.56 uA a side
+(benches/study/overhead_split/README.md).
 
 .. list-table:: Against the targets of the drive-power cut
    :header-rows: 1
@@ -392,31 +470,94 @@ open items with that figure. The prediction is within 4.1% of the bench at every
      - target
      - before the cut
      - after the first cut
+     - after the second cut
    * - overhead at tt, 1.8 V and 10 uA (oscillator, logic, and the plate stage's own charge)
      - 5 uA
      - 14.3 uA
      - 11.4 uA
+     - 9.4 uA
    * - no-load current, worst corner and supply (ff_hot, 1.95 V)
      - 14 uA
      - 26.7 uA
      - 22.5 uA
+     - 19.1 uA
    * - no-load points above 14 uA, of five corners at 1.62, 1.8 and 1.95 V
      - none
      - 11 of 15
      - 9 of 15
+     - 5 of 15
 
-The overhead row is ``predict``'s overhead_ua, from the measured table at the bench's clock of
-3.52 MHz, because the bench cannot tell the plate stage's own charge from the pump's. The
+The overhead row is ``predict``'s overhead_ua, from the measured table at the bench's clock
+(3.52 MHz for the first two columns, 3.25 MHz for the last), because the bench cannot tell the plate stage's own charge from the pump's. The
 no-load rows are the bench's.
+
+Neither target is met. The overhead is 9.4 uA against 5 uA, and five no-load points lie above
+14 uA. What remains is mostly wiring: the clock nets alone (CLOCK_B and CLOCK_I, about 190 fF
+with their couplings, once a period) cost about 1.5 uA at ff_hot and 1.95 V, the oscillator
+draws 3.9 uA there with each ring stage's source running while its node is low, and the plates'
+own parasitics (about 3 uA there) belong to the core. The compact phase generator, with its
+wiring held to twice the devices' capacitance, is the next cut.
+
+Sizes that set the overhead
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Gate capacitances below are the device table's figures at tt and L 0.3 um (2.18 fF/um for the
+nfet, 1.68 fF/um for the pfet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - devices
+     - size (nfet / pfet, um)
+     - reason
+   * - last plate stage
+     - 5 / 10, L 0.3, with the rail transmission gate 5 / 10 and the hold nfet 5
+     - The sizer chooses it from the two measured widths (10 and 20 um pfet). Its on-resistance
+       is in series with every transfer in the branch model, and 10 um meets the output rows.
+       The 20 um stage would add about 0.23 pC a period at tt.
+   * - plate driver, earlier stages
+     - 0.5 / 1 and 1 / 2, L 0.3
+     - The second stage drives the pull-up's gate (about 17 fF) and one NAND input, the first
+       drives the second and two NOR inputs. Both were halved in the second cut. The least gap,
+       which a slow plate edge would shorten, stays above 2 ns at every corner.
+   * - low-side NOR and NAND gates
+     - 1 / 2, L 0.3
+     - They drive the transmission gate (11 fF and 17 fF) and the hold nfet (11 fF). Their inputs
+       switch every period even while HOLD keeps the transmission gate off, so they were halved.
+   * - shifter drivers
+     - 0.42 / 0.84 and 1 / 2, L 0.3
+     - They move the core's shifter capacitors (7.5 and 3.5 um squares) and the switch gates
+       behind them once a period.
+   * - logic gates and registers
+     - 0.42 / 0.42, L 0.18
+     - Least width. L 0.18 because at L 0.15 the pfet leaks 0.17 uA/um at ff_hot and 1.95 V, as
+       against about 1 pA/um at L 0.3 (device table).
+   * - delay steps
+     - limiter 0.42 / 1, load 0.42 / 0.5, square stage limiter 0.84 / 0.5
+     - With the bias current they set the delay step, and through it the gap and the time both
+       switches are off.
+   * - delay bias
+     - three pfets 0.42 / 16 in series, mirror 0.42 / 8
+     - The joined layout took wiring off the delay nodes and shortened the step. Three pfets
+       instead of two keep the least gap above 2 ns at ff_cold (3.9 ns against 2.0 ns with two,
+       bench runs at ff_cold before the final layout) and cut the bias current by about a third.
+   * - oscillator bias resistor
+     - 0.42 / 6 pfet
+     - The sizer sets it for 3.25 MHz at tt, and the ring's current follows 1 / L.
+   * - oscillator ring
+     - source 2 / 1 pfet, sink two 1 / 1 nfets, switch 0.42 / 0.3
+     - Each stage's source runs while its node is low. The two rings tried without that current
+       did not give a steady clock (:doc:`oscillator`, section Stages with a pfet switch).
 
 Forward bias
 ^^^^^^^^^^^^
 
 The bench also prints forward_max_v, the largest forward bias of any core junction as the core's
-manual page lists them. From VNEG at 0 V it is 1.13 to 1.43 V, on the first plate edges after
+manual page lists them. From VNEG at 0 V it is 0.96 to 1.34 V, on the first plate edges after
 the enable, because the plates swing fully from the first edge with VSR on VSS. From VNEG at
--1.5 V, where the precharge now sets NA to VSS first, it is 0.32 V at ss_hot, 0.34 V at ss_cold,
-0.45 V at tt and 0.68 to 0.71 V at ff_hot and ff_cold. The row on this figure comes with the
+-1.5 V, where the precharge sets NA to VSS first, it is 0.34 V at ss_hot and ss_cold, 0.46 V at
+tt and 0.59 to 0.60 V at ff_cold and ff_hot (runs of the second drive-power cut). The row on this figure comes with the
 soft-start tracker.
 
 Open points
@@ -437,5 +578,5 @@ Open points
   that pushes current into VNEG drives it above VSS once the pump stops.
 - No bench checks EN at a half-period boundary, an EN pulse that spans no clock edge, the
   disable, or the power-on reset on the extracted cell.
-- The cell is 405 by 29 um (11,913 um2 by the LVS figure) and uses met3, so it can't go under
+- The cell is 454 by 34 um (15,489 um2 by the LVS figure) and uses met3, so it can't go under
   the output capacitor.

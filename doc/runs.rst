@@ -63,6 +63,14 @@ runs with three at once shared the 8 cores and took 25 and 29 minutes. The clean
 processor time: the spec group 1045 s and the fault group 1137 s. The two-core time was not
 measured, and at 197 processor minutes it must exceed an hour.
 
+For the second drive-power cut (run on 2026-12-24), ``make overhead`` took 26 minutes with seven
+runs at once, while one core ran other work. The 30 supply runs with eight at once took about 23
+minutes, and the four longer runs at ss_cold and ss_hot and 1.8 V about 9 minutes with two at
+once. The phases bench is now 7 us a run, because at the sized clock of 3.25 MHz the last eight
+periods of a 6 us run began at ss_cold while VNEG was still near -1.25 V after a start from
+0 V (section Results of :doc:`phases`). The supply split study took about 20 minutes of one core
+a run.
+
 Bottom-plate capacitance
 ------------------------
 

@@ -71,7 +71,7 @@ def _config(variant, ports):
 
 def draw(variant, devices_list, ports):
     """Netlist, layout and extraction of one variant in its own folder."""
-    from kulpumpsizer.layout import rows, tech
+    from kulpumpsizer.layout import build, tech
 
     for sub in ("cells", "gds", "extracted"):
         (variant.folder / sub).mkdir(parents=True, exist_ok=True)
@@ -79,8 +79,8 @@ def draw(variant, devices_list, ports):
     (variant.folder / "cells" / f"{variant.cell}.spice").write_text(
         netlist._flat(variant.cell, ports, devices_list, source))
     layout = tech.new_layout()
-    order = phases.placement(devices_list) if variant.cell == "negpump_phases" else None
-    rows.block(layout, variant.cell, devices_list, list(ports), order=order)
+    # drawn by the same code as the macro's own cell
+    (build.phases_cell if variant.cell == "negpump_phases" else build.osc_cell)(layout, devices_list)
     options = tech.db.SaveLayoutOptions()
     options.format = "GDS2"
     layout.write(str(variant.folder / "gds" / f"{variant.cell}.gds"), options)

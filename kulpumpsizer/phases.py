@@ -19,20 +19,20 @@ SLOW = (0.42, 1.0)
 LOAD = (0.42, 0.5)
 SQUARE = (0.84, 0.5)
 # delay bias: stack of long pfets into an nfet diode, mirrored into a pfet diode
-BIAS_STACK = 2
+BIAS_STACK = 3
 BIAS_STACK_SIZE = (0.42, 16.0)
 BIAS_MIRROR_SIZE = (0.42, 8.0)
 # drivers: (nfet W, pfet W) of each stage, all at L 0.3 um; the plate driver's last stage comes
 # from the design file
 DRIVER_L = 0.3
-PLATE_STAGES = ((1.0, 2.0), (2.0, 4.0))
+PLATE_STAGES = ((0.5, 1.0), (1.0, 2.0))
 PLATE_LAST = (10.0, 20.0)
 # nfet over pfet width of the last stage, and the pfet widths at which its charge is measured
 PLATE_RATIO = 0.5
 PLATE_WIDTHS = (10.0, 20.0)
 SHIFTER_STAGES = ((0.42, 0.84), (1.0, 2.0))
 # gates of the plate driver's last stage: (nfet W, pfet W), L
-GATE_SIZE = ((2.0, 4.0), DRIVER_L)
+GATE_SIZE = ((1.0, 2.0), DRIVER_L)
 
 
 class PhasesError(ValueError):
@@ -319,6 +319,55 @@ def placement(devices):
                 if cost < best - 1e-9:
                     best, order, improved = cost, trial, True
     return [device.name for group in order + late for device in members[group]]
+
+
+# the layout's blocks, left to right, each drawn on its own and joined: the plate driver of TA,
+# the A side (delay steps, phase gates and shifter drivers), the registers, clock, bias and
+# reset, the B side and the plate driver of TB. A block's own nets stay inside its short
+# channel, and only the clocks, the plate phases, the quiet control nets and the ports cross
+# between blocks. Of the splits tried, this one put the least wiring on the switching nets.
+BLOCKS = (
+    ("plate_a", ("DTA",)),
+    ("side_a", ("HALFAN", "HALFA", "DLYA1", "DLYA2", "P4N", "P4", "LATEAN", "PLATEA", "DSPB", "DSNA")),
+    ("control", ("CLKB", "CLKI", "SYNC1", "SYNC2", "RUNA", "RUNB", "KEEP1", "KEEP2", "KEEPO", "PRER", "PREN",
+                 "PRE", "HOLDB", "BIAS", "POR")),
+    ("side_b", ("HALFBN", "HALFB", "DLYB1", "DLYB2", "P3N", "P3", "LATEBN", "PLATEB", "MPAOFF", "DSNB", "DSPA")),
+    ("plate_b", ("DTB",)),
+)
+
+
+def blocks(devices, supplies=("VDD", "VSS")):
+    """The devices of each layout block and the nets it must bring to its edge, in BLOCKS order.
+
+    A block's ports are the supplies, the cell's ports it touches and every net it shares with
+    another block. Every builder group must be in exactly one block.
+    """
+    where = {}
+    for name, groups in BLOCKS:
+        for group in groups:
+            if group in where:
+                raise PhasesError(f"group {group} is in blocks {where[group]} and {name}")
+            where[group] = name
+    users = {}
+    for device in devices:
+        group = _group(device.name)
+        if group not in where:
+            raise PhasesError(f"device {device.name} is in no layout block")
+        for net in (device.drain, device.gate, device.source):
+            users.setdefault(net, set()).add(where[group])
+    unused = sorted(set(where) - {_group(device.name) for device in devices})
+    if unused:
+        raise PhasesError(f"block group {unused[0]} has no devices")
+    found = []
+    for name, _ in BLOCKS:
+        members = [device for device in devices if where[_group(device.name)] == name]
+        if not members:
+            raise PhasesError(f"layout block {name} has no devices")
+        nets = dict.fromkeys(net for device in members for net in (device.drain, device.gate, device.source))
+        ports = [net for net in supplies if net in nets]
+        ports += [net for net in nets if net not in supplies and (net in PORTS or len(users[net]) > 1)]
+        found.append((name, members, ports))
+    return found
 
 
 def _gate(build, ports):

@@ -360,14 +360,18 @@ class Evaluator:
         return figures
 
 
-def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False, efficiency=True, iq=True):
+def check(evaluator, candidate, load, vdd_range=None, margins=True, first=False, efficiency=True, iq=True,
+          overhead_margins=True):
     """Failures of every binding row at every point, as text; empty when the candidate meets them all.
 
     With first, the search stops at the first failure, so a hopeless candidate costs little.
+    Without overhead_margins the efficiency and no-load rows are held to their limits alone.
     """
     limits = evaluator.limits
     rows = limits["rows"]
     margin = MARGIN if margins else dict.fromkeys(MARGIN, 0.0) | {"dropout": 1.0}
+    if not overhead_margins:
+        margin = margin | {"iq": 0.0, "efficiency_pct": 0.0}
     failures = []
 
     def fail(text):
@@ -427,14 +431,20 @@ def candidates():
 OVERHEAD_ROWS = ("efficiency", "iq")
 
 
-def _search(evaluator, load, vdd_range, overhead_rows):
+# how the search holds the rows that the oscillator and phase generator set, strictest first:
+# with their margins, at their limits alone, or not at all
+OVERHEAD_TIERS = ("margins", "limits", "off")
+
+
+def _search(evaluator, load, vdd_range, tier):
     best = None
     for candidate in candidates():
         if best is not None and macro_area(candidate) > best[0] + 1e-6:
             break
         candidate = evaluator.coupling_sides(candidate)
         if candidate is None or check(evaluator, candidate, load, vdd_range, first=True,
-                                      efficiency=overhead_rows, iq=overhead_rows):
+                                      efficiency=tier != "off", iq=tier != "off",
+                                      overhead_margins=tier == "margins"):
             continue
         score = tt_efficiency(evaluator, candidate, load)
         if best is None or score > best[2] + 1e-9:
@@ -452,10 +462,16 @@ def unmet(evaluator, candidate, load, vdd_range=None):
 def size(evaluator, load, vdd_range=None):
     """The candidate of least area that meets every binding row; ties go to the higher efficiency at tt.
 
-    When no candidate meets the efficiency and no-load rows, which the oscillator and phase
-    generator set, the least area that meets every other row is chosen, and `unmet` names them.
+    When no candidate meets the efficiency and no-load rows with their margins, which the
+    oscillator and phase generator set, the least area that meets them at their limits is
+    chosen, and failing that the least area that meets every other row; `unmet` names what is
+    missed.
     """
-    best = _search(evaluator, load, vdd_range, True) or _search(evaluator, load, vdd_range, False)
+    best = None
+    for tier in OVERHEAD_TIERS:
+        best = _search(evaluator, load, vdd_range, tier)
+        if best is not None:
+            break
     if best is None:
         largest = evaluator.coupling_sides(Candidate(max(FLYING_UNITS), max(OUTPUT_UNITS), max(PFET_UM), max(NFET_UM),
                                                      CLOCK_MHZ[len(CLOCK_MHZ) // 2]))
@@ -475,19 +491,23 @@ def tt_efficiency(evaluator, candidate, load):
 def pareto(evaluator, load, vdd_range=None):
     """Candidates that no other beats on both area and efficiency at tt, meeting every other row.
 
-    When no candidate meets the no-load row, which the oscillator and phase generator set, the
-    front is taken over the candidates that meet every row but efficiency and iq, as `size` does.
+    The no-load row is held as `size` holds it: with its margin, else at its limit, else not at all.
     """
-    return _front(evaluator, load, vdd_range, True) or _front(evaluator, load, vdd_range, False)
+    for tier in OVERHEAD_TIERS:
+        front = _front(evaluator, load, vdd_range, tier)
+        if front:
+            return front
+    return []
 
 
-def _front(evaluator, load, vdd_range, iq):
+def _front(evaluator, load, vdd_range, tier):
     found = {}
     for candidate in candidates():
         candidate = evaluator.coupling_sides(candidate)
         if candidate is None:
             continue
-        if check(evaluator, candidate, load, vdd_range, first=True, efficiency=False, iq=iq):
+        if check(evaluator, candidate, load, vdd_range, first=True, efficiency=False, iq=tier != "off",
+                 overhead_margins=tier == "margins"):
             continue
         key = round(macro_area(candidate))
         score = tt_efficiency(evaluator, candidate, load)
@@ -609,5 +629,9 @@ def report(evaluator, candidate, load, vdd_range=None):
               f"{tt_efficiency(evaluator, candidate, load):.1f} %"]
     missed = unmet(evaluator, candidate, load, vdd_range)
     if missed:
-        lines += ["", "unmet with the measured overhead, margins included:", *(f"- {line}" for line in missed)]
+        at_limits = check(evaluator, candidate, load, vdd_range, overhead_margins=False)
+        heading = ("within their limits but not their margins" if not at_limits
+                   else "missed at their limits")
+        lines += ["", f"efficiency and no-load rows {heading}, with the measured overhead:",
+                  *(f"- {line}" for line in (at_limits or missed))]
     return lines

@@ -45,12 +45,12 @@ def test_resistor_length_lands_in_the_netlist():
 # equations
 
 def test_typical_clock_by_hand(table, settings):
-    # design/devices.csv at tt: 183.7 nA at 1.8 V for a 10 um resistor, so 334 nA at 5.5 um;
+    # design/devices.csv at tt: 183.7 nA at 1.8 V for a 10 um resistor, so 306 nA at 6 um;
     # a node of 3.52 fF of gates and drains and 8.6 fF of wiring; k = 0.678
-    # t = 12.1 fF * 1.8 V / (2 * 334 nA) = 32.6 ns, f = 0.678 / (2 * 3 * 32.6 ns) = 3.47 MHz
-    assert settings["resistor_l_um"] == 5.5 and settings["stages"] == 3
-    predicted = oscillator.frequency(table, "tt", 1.8, 5.5, 3, table.osc_wiring_f)
-    assert predicted == pytest.approx(3.47e6, rel=0.05)
+    # t = 12.1 fF * 1.8 V / (2 * 306 nA) = 35.6 ns, f = 0.678 / (2 * 3 * 35.6 ns) = 3.17 MHz
+    assert settings["resistor_l_um"] == 6.0 and settings["stages"] == 3
+    predicted = oscillator.frequency(table, "tt", 1.8, 6.0, 3, table.osc_wiring_f)
+    assert predicted == pytest.approx(3.17e6, rel=0.05)
 
 
 def test_clock_goes_as_the_bias_current(table):
@@ -80,7 +80,8 @@ def test_bias_between_supplies(table):
 
 
 def test_resistor_for_the_nominal_clock(table, settings):
-    length = oscillator.resistor_for(table, 3.5e6, wiring_f=table.osc_wiring_f)
+    clock = design.load(ROOT / "design" / "negpump.json")["clock_mhz"] * 1e6
+    length = oscillator.resistor_for(table, clock, wiring_f=table.osc_wiring_f)
     assert length == settings["resistor_l_um"]
     assert length / oscillator.RESISTOR_STEP_UM == pytest.approx(round(length / oscillator.RESISTOR_STEP_UM))
     with pytest.raises(oscillator.OscillatorError):

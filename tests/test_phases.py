@@ -171,3 +171,51 @@ def test_quiet_nets_weigh_less():
     assert phases._weight("SYNC1_MASTER") == phases.QUIET_WEIGHT
     assert phases._weight("CLOCK_B") == 1.0
     assert phases._weight("P4_N") == 1.0
+
+
+# blocks of the layout
+
+def test_blocks_hold_every_device_once_and_bring_out_the_shared_nets():
+    devices = phases.circuit()
+    found = phases.blocks(devices)
+    assert [name for name, _, _ in found] == [name for name, _ in phases.BLOCKS]
+    names = [device.name for _, members, _ in found for device in members]
+    assert sorted(names) == sorted(device.name for device in devices)
+    where = {device.name: name for name, members, _ in found for device in members}
+    for name, members, ports in found:
+        assert ports[:2] == ["VDD", "VSS"]
+        own = {net for device in members for net in (device.drain, device.gate, device.source)}
+        for device in devices:
+            if where[device.name] == name:
+                continue
+            for net in own & {device.drain, device.gate, device.source}:
+                assert net in ports, (name, net)
+    # the plate A driver's inner nets stay inside its block, and its plate is a port
+    plate_a = dict((name, ports) for name, _, ports in found)["plate_a"]
+    assert "TA" in plate_a and "PLATE_A" in plate_a and "DTA_1" not in plate_a
+
+
+def test_a_group_in_no_block_or_in_two_fails(monkeypatch):
+    devices = phases.circuit()
+    blocks = dict(phases.BLOCKS)
+    missing = tuple((name, tuple(group for group in groups if group != "POR")) for name, groups in blocks.items())
+    monkeypatch.setattr(phases, "BLOCKS", missing)
+    with pytest.raises(phases.PhasesError, match="POR_"):
+        phases.blocks(devices)
+    twice = tuple((name, groups + (("DTA",) if name == "plate_b" else ())) for name, groups in blocks.items())
+    monkeypatch.setattr(phases, "BLOCKS", twice)
+    with pytest.raises(phases.PhasesError, match="DTA"):
+        phases.blocks(devices)
+
+
+def test_a_block_group_without_devices_fails(monkeypatch):
+    devices = phases.circuit()
+    original = phases.BLOCKS
+    named = tuple((name, groups + (("NOWHERE",) if name == "control" else ())) for name, groups in original)
+    monkeypatch.setattr(phases, "BLOCKS", named)
+    with pytest.raises(phases.PhasesError, match="NOWHERE"):
+        phases.blocks(devices)
+    empty = original + (("spare", ()),)
+    monkeypatch.setattr(phases, "BLOCKS", empty)
+    with pytest.raises(phases.PhasesError, match="spare"):
+        phases.blocks(devices)

@@ -65,11 +65,24 @@ def test_plan_design_fails_only_at_the_other_supply(evaluator):
 
 # the chosen design
 
-def test_committed_design_meets_every_row_but_the_overhead_rows(evaluator, chosen):
-    assert sizing.check(evaluator, chosen, LOAD, efficiency=False, iq=False) == []
+def test_committed_design_meets_every_row_and_the_overhead_rows_at_their_limits(evaluator, chosen):
+    assert sizing.check(evaluator, chosen, LOAD, overhead_margins=False) == []
     missed = sizing.unmet(evaluator, chosen, LOAD)
     assert missed == sizing.check(evaluator, chosen, LOAD)
     assert all(": efficiency " in line or ": iq " in line for line in missed)
+
+
+def test_overhead_rows_are_held_at_their_limits_before_they_are_dropped(evaluator, chosen):
+    # the committed design misses the no-load margin, so it comes from the tier that holds the
+    # row at its limit, and it is larger than the least area that ignores the row
+    assert any(": iq " in line for line in sizing.check(evaluator, chosen, LOAD))
+    at_limits = sizing._search(evaluator, LOAD, None, "limits")
+    dropped = sizing._search(evaluator, LOAD, None, "off")
+    assert at_limits is not None and dropped is not None
+    assert at_limits[1] == chosen
+    assert sizing.check(evaluator, at_limits[1], LOAD, overhead_margins=False) == []
+    assert any(": iq " in line for line in sizing.check(evaluator, dropped[1], LOAD, overhead_margins=False))
+    assert dropped[0] < at_limits[0]
 
 
 def test_plate_width_outside_the_measured_range_is_refused(evaluator, chosen):
@@ -101,8 +114,8 @@ def test_size_gives_the_committed_design(evaluator):
 
 
 def test_pareto_front_falls_back_without_the_no_load_row(evaluator, chosen):
-    # no candidate meets iq with the measured overhead, so the front is taken over the
-    # candidates that meet every row but efficiency and iq, and it starts at the sized design
+    # no candidate meets iq with its margin, so the front is taken over the candidates that
+    # meet it at its limit, as the sizer does, and it starts at the sized design
     front = sizing.pareto(evaluator, LOAD)
     assert front and front[0][0] == round(sizing.macro_area(chosen))
     areas = [area for area, _, _ in front]

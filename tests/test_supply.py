@@ -96,9 +96,9 @@ def test_garbled_spice_number_fails(text):
         measure.spice_number(text)
 
 
-# total supply current of the supply bench, runs of the first drive-power cut listed in the
+# total supply current of the supply bench, runs of the second drive-power cut listed in the
 # phase generator's manual page; signoff's predict rows hold the same points on every run
-RECORDED_UA = {("tt", 1.8, 10e-6): 24.686, ("ff_hot", 1.95, 0.0): 22.492}
+RECORDED_UA = {("tt", 1.8, 10e-6): 22.379, ("ff_hot", 1.95, 0.0): 19.104}
 
 
 @pytest.mark.parametrize("point", sorted(RECORDED_UA))

@@ -6,15 +6,38 @@ from kulpumpsizer.layout import core, rows, tech
 GENERATOR = "python3 -m kulpumpsizer layout"
 
 
-def osc(layout, design):
-    settings = design["oscillator"]
-    devices = oscillator.circuit(settings["resistor_l_um"], settings["stages"])
+def osc_cell(layout, devices):
     return rows.block(layout, "negpump_osc", devices, list(oscillator.PORTS))
 
 
+# channel lines of the supplies that run the length of the phase generator, so that the far
+# plate driver sees tens of ohms and not the 180 ohm of one track
+WIDE = {"VDDP": 4, "VSR": 4}
+
+
+def phases_cell(layout, devices):
+    """negpump_phases as its blocks (phases.BLOCKS), each in two rows with its own channel, joined.
+
+    The blocks are drawn twice, the second time all as tall as the tallest, so that their supply
+    rails meet and VDD runs along the top of the whole cell.
+    """
+    found = phases.blocks(devices)
+    trial = tech.new_layout()
+    height = max(rows.block(trial, name, members, ports, order=phases.placement(members)).cell.dbbox().height()
+                 for name, members, ports in found)
+    drawn = [rows.block(layout, f"negpump_phases_{name}", members, ports, order=phases.placement(members),
+                        height=height)
+             for name, members, ports in found]
+    return rows.join(layout, "negpump_phases", drawn, list(phases.PORTS), wide=WIDE)
+
+
+def osc(layout, design):
+    settings = design["oscillator"]
+    return osc_cell(layout, oscillator.circuit(settings["resistor_l_um"], settings["stages"]))
+
+
 def phase_generator(layout, design):
-    devices = phases.circuit(netlist.plate_widths(design))
-    return rows.block(layout, "negpump_phases", devices, list(phases.PORTS), order=phases.placement(devices))
+    return phases_cell(layout, phases.circuit(netlist.plate_widths(design)))
 
 
 def _gate(name):

@@ -274,8 +274,10 @@ def _classes(devices, rails):
 class _Plan:
     """Heights of the rings, rows and channel lines, in nm, and where each net lands."""
 
-    def __init__(self, slots, lines, assignment, supply, ground, isolated=False):
+    def __init__(self, slots, lines, assignment, supply, ground, isolated=False, pad=0):
         self.supply = supply
+        self.lines = lines
+        self.assignment = assignment
         self.ground = ground
         self.isolated = isolated
         self.kinds = {slot.device.kind for slot in slots}
@@ -300,7 +302,7 @@ class _Plan:
             self.bands["inner_ground"] = (inner_ground, inner_ground + RAIL)
 
         # channel, then the pfet row in its n-well
-        inner_supply = self.channel + (lines + 1) * TRACK_PITCH
+        inner_supply = self.channel + (lines + 1) * TRACK_PITCH + pad
         self.height = inner_supply
         self.p_top = 0
         if "pfet" in self.kinds:
@@ -444,7 +446,7 @@ def _fits(assignment, reach):
 
 
 def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None, sides=None,
-          isolated=False, tie="VDD", substrate="VSS"):
+          isolated=False, tie="VDD", substrate="VSS", height=None):
     """Draw devices in two rows, pfets on top, with their nets routed in a channel between the rows.
 
     Every net in ports gets a labelled met2 pin on the cell's edge. Supply
@@ -457,6 +459,9 @@ def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None, 
     n-well, whose n-well ring is on tie and whose outer p-tap ring is on
     substrate. Substrate is the bottom rail, and ground and tie are met2
     strips across the whole cell over the bottom sides of their rings.
+
+    With height (um), the channel is widened so that the cell is at least that tall, which lets
+    blocks of one joined row share their supply rails.
     """
     if isinstance(ports, str):
         ports = ports.split()
@@ -499,9 +504,11 @@ def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None, 
             break
         assignment, lines = _pack(classes, reach)
     if smaller:
-        plan, rights = trial, trial_rights
-    else:
-        rights = _place(slots, plan)
+        plan = trial
+    if height is not None and plan.height < _nm(height):
+        pad = _nm(height) - plan.height
+        plan = _Plan(slots, plan.lines, plan.assignment, supply, ground, isolated, pad + (-pad) % 5)
+    rights = _place(slots, plan)
     return _draw(layout, name, slots, plan, plan.width(rights), ports, sides, island)
 
 
@@ -683,7 +690,7 @@ def _snap_up(value):
     return -(-value // 5) * 5
 
 
-def join(layout, name, blocks, ports, gap=1.0):
+def join(layout, name, blocks, ports, gap=1.0, wide=None):
     """Place blocks left to right with their bottoms level and wire the nets they share.
 
     Two facing pins of one net that overlap by a track width are bridged
@@ -691,7 +698,14 @@ def join(layout, name, blocks, ports, gap=1.0):
     row already brings out, gets a met2 track in a channel over the
     blocks, reached by met3 columns in the gaps beside its pins. Ports
     come out as labelled met2 pins on the left or right edge.
+
+    wide gives a net the room of that many channel lines, for a supply
+    that runs the length of the row.
     """
+    wide = dict(wide or {})
+    for net, count in wide.items():
+        if not isinstance(count, int) or count < 1:
+            raise ValueError(f"{net} must take a whole number of channel lines, not {count!r}")
     if isinstance(ports, str):
         ports = ports.split()
     ports = list(dict.fromkeys(ports))
@@ -814,8 +828,14 @@ def join(layout, name, blocks, ports, gap=1.0):
 
     # channel tracks over the blocks, one line each
     top = max(member.frame[3] for member in members)
-    tracks = {net: top + (line + 1) * TRACK_PITCH for line, net in enumerate(tracked)}
-    height = top + (len(tracked) + 1) * TRACK_PITCH if tracked else top
+    tracks, widths, used = {}, {}, 0
+    for net in tracked:
+        count = wide.get(net, 1)
+        tracks[net] = top + int((used + (count + 1) / 2) * TRACK_PITCH)
+        tracks[net] -= tracks[net] % 5
+        widths[net] = (count - 1) * TRACK_PITCH + TRACK_WIDTH
+        used += count
+    height = top + (used + 1) * TRACK_PITCH if tracked else top
     spans = {}
     for column, (net, index, side) in enumerate(columns):
         x = xs[column]
@@ -828,14 +848,20 @@ def join(layout, name, blocks, ports, gap=1.0):
         router.stack(cell, "met2", "met3", _landing(x, y))
         router.wire(cell, "met3", (x / 1000, y / 1000), (x / 1000, tracks[net] / 1000), router.WIDTH["met3"])
         router.stack(cell, "met2", "met3", _landing(x, tracks[net]))
+        # two landings closer than a spacing leave a notch beside the column; fill it
+        for metal in ("met2", "met3"):
+            half = _pads()[metal]
+            if abs(tracks[net] - y) < 2 * half + _nm(router.SPACE[metal]):
+                router.rect(cell, metal, _um_box((x - half, min(y, tracks[net]) - half,
+                                                   x + half, max(y, tracks[net]) + half)))
         spans.setdefault(net, []).append(x)
 
     # ports out to the nearer edge, on a track or on an outer pin carried across the outer gap
     pins = {}
-    half = TRACK_WIDTH // 2
     for net in tracked:
         low, high = min(spans[net]), max(spans[net])
         y = tracks[net]
+        half = widths[net] // 2
         if net in ports:
             if low <= total - high:
                 low = half
@@ -843,7 +869,7 @@ def join(layout, name, blocks, ports, gap=1.0):
             else:
                 high = total - half
                 pins[net] = (total - PIN_LENGTH, y - half, total, y + half)
-        router.wire(cell, "met2", (low / 1000, y / 1000), (high / 1000, y / 1000), TRACK_WIDTH / 1000)
+        router.wire(cell, "met2", (low / 1000, y / 1000), (high / 1000, y / 1000), widths[net] / 1000)
     for net in ports:
         if net in pins:
             continue
