@@ -426,14 +426,18 @@ def candidates():
             yield Candidate(flying, output, pfet, nfet, clock, plate_n_um=phases.PLATE_RATIO * plate, plate_p_um=plate)
 
 
-# rows that the measured overhead of the oscillator and phase generator can put out of every
-# candidate's reach; the sizer then sizes for the others and reports these as unmet
-OVERHEAD_ROWS = ("efficiency", "iq")
-
-
 # how the search holds the rows that the oscillator and phase generator set, strictest first:
 # with their margins, at their limits alone, or not at all
 OVERHEAD_TIERS = ("margins", "limits", "off")
+
+
+def _first_tier(search):
+    """The first tier's result that is not empty, or None."""
+    for tier in OVERHEAD_TIERS:
+        found = search(tier)
+        if found:
+            return found
+    return None
 
 
 def _search(evaluator, load, vdd_range, tier):
@@ -467,11 +471,7 @@ def size(evaluator, load, vdd_range=None):
     chosen, and failing that the least area that meets every other row; `unmet` names what is
     missed.
     """
-    best = None
-    for tier in OVERHEAD_TIERS:
-        best = _search(evaluator, load, vdd_range, tier)
-        if best is not None:
-            break
+    best = _first_tier(lambda tier: _search(evaluator, load, vdd_range, tier))
     if best is None:
         largest = evaluator.coupling_sides(Candidate(max(FLYING_UNITS), max(OUTPUT_UNITS), max(PFET_UM), max(NFET_UM),
                                                      CLOCK_MHZ[len(CLOCK_MHZ) // 2]))
@@ -493,11 +493,7 @@ def pareto(evaluator, load, vdd_range=None):
 
     The no-load row is held as `size` holds it: with its margin, else at its limit, else not at all.
     """
-    for tier in OVERHEAD_TIERS:
-        front = _front(evaluator, load, vdd_range, tier)
-        if front:
-            return front
-    return []
+    return _first_tier(lambda tier: _front(evaluator, load, vdd_range, tier)) or []
 
 
 def _front(evaluator, load, vdd_range, tier):

@@ -73,16 +73,15 @@ def test_committed_design_meets_every_row_and_the_overhead_rows_at_their_limits(
 
 
 def test_overhead_rows_are_held_at_their_limits_before_they_are_dropped(evaluator, chosen):
-    # the committed design misses the no-load margin, so it comes from the tier that holds the
-    # row at its limit, and it is larger than the least area that ignores the row
+    # the committed design misses the no-load margin and meets the limit, so the sizer took it
+    # from the tier that holds the row at its limit (test_size_gives_the_committed_design); the
+    # least area that ignores the row is smaller and misses the limit
     assert any(": iq " in line for line in sizing.check(evaluator, chosen, LOAD))
-    at_limits = sizing._search(evaluator, LOAD, None, "limits")
+    assert sizing.check(evaluator, chosen, LOAD, overhead_margins=False) == []
     dropped = sizing._search(evaluator, LOAD, None, "off")
-    assert at_limits is not None and dropped is not None
-    assert at_limits[1] == chosen
-    assert sizing.check(evaluator, at_limits[1], LOAD, overhead_margins=False) == []
+    assert dropped is not None
     assert any(": iq " in line for line in sizing.check(evaluator, dropped[1], LOAD, overhead_margins=False))
-    assert dropped[0] < at_limits[0]
+    assert dropped[0] < sizing.macro_area(chosen)
 
 
 def test_plate_width_outside_the_measured_range_is_refused(evaluator, chosen):

@@ -504,11 +504,13 @@ def block(layout, name, devices, ports, supply="VDD", ground="VSS", order=None, 
             break
         assignment, lines = _pack(classes, reach)
     if smaller:
-        plan = trial
+        plan, rights = trial, trial_rights
+    else:
+        rights = _place(slots, plan)
     if height is not None and plan.height < _nm(height):
         pad = _nm(height) - plan.height
         plan = _Plan(slots, plan.lines, plan.assignment, supply, ground, isolated, pad + (-pad) % 5)
-    rights = _place(slots, plan)
+        rights = _place(slots, plan)
     return _draw(layout, name, slots, plan, plan.width(rights), ports, sides, island)
 
 

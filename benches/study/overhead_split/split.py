@@ -19,6 +19,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[3]))
+from kulpumpsizer import measure  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 SUPPLIES = ("VDD", "VDDP")
 PERIODS = 5
@@ -64,11 +67,6 @@ def main(argv):
         block, sources = grouped(schematic, "")
         extracted = extracted.replace(subckt(extracted, cell), block)
         probes += [f"i(v.{instances[cell]}.{source.lower()})" for source in sources]
-    other = [cell for cell in instances if cell not in cells]
-    for cell in other:
-        schematic = subckt((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
-        if "_a_" not in subckt(extracted, cell):
-            extracted = extracted.replace(subckt(extracted, cell), schematic)
     (out / "cells.spice").write_text(extracted)
     deck = (run / "run.sp").read_text()
     deck = deck.replace("wrdata supply.txt v(clk) v(vneg) i(vosc) i(vlogic) i(vplate) i(vcore)",
@@ -80,11 +78,11 @@ def main(argv):
                    stdout=open(out / "run.log", "w"), stderr=subprocess.STDOUT)
     data = np.loadtxt(out / "supply.txt")
     time, clock = data[:, 0], data[:, 1]
-    vdd = clock.max()
-    rising = np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))
-    if len(rising) < PERIODS + 2:
+    edges = measure.rising_edges(time, clock, clock.max() / 2)
+    if len(edges) < PERIODS + 2:
         raise SystemExit("split: too few clock periods")
-    first, last = rising[-PERIODS - 1], rising[-1]
+    # from the last sample before each crossing, as the recorded outputs were taken
+    first, last = (np.searchsorted(time, edge) - 1 for edge in (edges[-PERIODS - 1], edges[-1]))
     window = slice(first, last + 1)
     span = time[last] - time[first]
     names = ["osc", "logic", "plate", "core"] + probes
