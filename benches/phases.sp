@@ -2,7 +2,7 @@
 .param iload = 10u
 .param cout = 40p
 .param enable_at = 50n
-.param stop = 7u
+.param stop = 6.5u
 .csparam stop = {stop}
 .csparam half = {stop / 2}
 

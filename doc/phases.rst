@@ -155,7 +155,7 @@ plate driver stages, three bias pfets and the 3.25 MHz design). The bench clocks
 corner runs at the oscillator's own frequency, and drives the extracted negpump_core with 40 pF
 and 10 uA on VNEG. VSR is tied to VSS and HOLD to VDD, so the plates go to VSS through the hold
 nfets. EN rises 50 ns
-after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 7 us. The gaps are taken
+after an idle start with VNEG at 0 V or at -1.5 V, and the run lasts 6.5 us. The gaps are taken
 over the last eight periods, as the four-phase timing of the plan defines them, by
 ``kulpumpsizer.measure.gaps``. A plate edge runs from its 10% to its 90% point, and ringing that
 returns to the band it left is no edge. A switch whose gate drive is on for 90% of the window or
@@ -175,26 +175,26 @@ drive-power cut).
      - least gap
    * - tt
      - 3.25
-     - 17.90
-     - 8.71
-     - 7.78
-     - 7.78
+     - 17.88
+     - 8.51
+     - 7.51
+     - 7.51
    * - ss_cold
      - 2.17
-     - 35.52
+     - 35.50
      - 17.54
-     - 13.72
-     - 13.72
+     - 13.52
+     - 13.52
    * - ss_hot
      - 2.63
-     - 27.64
-     - 13.51
-     - 11.01
-     - 11.01
+     - 27.62
+     - 13.52
+     - 11.02
+     - 11.02
    * - ff_cold
      - 3.90
-     - 11.46
-     - 5.45
+     - 11.45
+     - 5.53
      - 4.56
      - 4.56
    * - ff_hot
@@ -209,8 +209,8 @@ at every corner, against the 2 ns that the buffer is sized for and the row's 1 n
 first cut (clean-clone .ci/run of that change) it was 2.88 ns at ff_cold, 4.28 ns at tt and
 3.82 ns at ss_cold. Less wiring on the delay nodes shortened each step, three bias pfets
 instead of two lengthened it by about half, and the switches are now off for 17.9 ns at tt and
-35.5 ns at ss_cold around each edge. Trial runs at ff_cold before the final layout gave 2.05 ns
-with two bias pfets and 3.87 ns with three. VNEG reaches -1.72 V at tt, -1.46 V at ss_cold and
+35.5 ns at ss_cold around each edge (6.5 us runs; the 7 us runs gave the same within 0.3 ns). Trial runs at ff_cold before the final layout gave 2.05 ns
+with two bias pfets and 3.87 ns with three. VNEG reaches -1.71 V at tt, -1.47 V at ss_cold and
 -1.89 V at ff_hot by the end of the runs.
 
 The bench limits ngspice's time step to 0.5 ns. With the default step the gaps came out up to
@@ -224,8 +224,9 @@ There NA or NB passes VSS or VNEG by more than 0.3 V at the end of a plate edge,
 whose gate rests at its off level conducts by the definition, as the phase study found. With
 6 us runs at the 3.25 MHz design, the window at ss_cold from 0 V began 2.14 us into the run with
 VNEG at -1.25 V, and its first period gave 0.53 ns (TB risen to MPB on) where every later
-period gave 13.7 ns or more. The bench therefore runs 7 us, so that the last eight periods
-start near steady state at every corner. The gap during the start-up itself is the start-up
+period gave 13.7 ns or more. The bench therefore runs 6.5 us, so that the last eight periods
+start at 2.8 us at ss_cold, past the period that gave 13.7 ns from 2.6 us. A 7 us run does the
+same with one more period to spare, but it brought the clean-clone .ci/run to about an hour. The gap during the start-up itself is the start-up
 bench's to judge (kulpumpsizer:case:startup_gap).
 
 Hand calculation of the delay step
@@ -563,6 +564,11 @@ soft-start tracker.
 Open points
 -----------
 
+- The planted fault no_delay_buffer (tests/faults/no_delay_buffer.patch) is not caught on the
+  3.25 MHz design. Seven of the ten runs of the faulty copy fail the gap row by far, but at tt,
+  ff_cold and ff_hot from VNEG at -1.5 V the copy never turns MNB on in the window, the gap
+  measurement gives no figure for those runs, and so no run goes from pass to fail as signoff
+  requires. It stands as negpump:faults:no_delay_buffer in the open items.
 - The soft-start tracker is not in the cell. Four designs are recorded in
   benches/study/softstart, and none meets the law at every corner with the 18 pF plate.
 - With the precharge and the plates still swinging fully, the first fall of TA after a

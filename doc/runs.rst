@@ -66,10 +66,12 @@ measured, and at 197 processor minutes it must exceed an hour.
 For the second drive-power cut (run on 2026-12-24), ``make overhead`` took 26 minutes with seven
 runs at once, while one core ran other work. The 30 supply runs with eight at once took about 23
 minutes, and the four longer runs at ss_cold and ss_hot and 1.8 V about 9 minutes with two at
-once. The phases bench is now 7 us a run, because at the sized clock of 3.25 MHz the last eight
+once. The phases bench is now 6.5 us a run, because at the sized clock of 3.25 MHz the last eight
 periods of a 6 us run began at ss_cold while VNEG was still near -1.25 V after a start from
 0 V (section Results of :doc:`phases`). The supply split study took about 20 minutes of one core
-a run.
+a run. With 7 us runs the clean-clone .ci/run of commit 5ff444a spent 1411 s in the
+spec group and 1576 s in the fault group on 8 cores, about an hour in all with pytest (373 s)
+and the build, so the runs were cut to 6.5 us.
 
 Bottom-plate capacitance
 ------------------------
