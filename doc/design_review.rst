@@ -1159,3 +1159,14 @@ those checks at plate widths 10, 15, 20 and 0.84 um. Pins less than 475 nm apart
 join would give met2 spacing errors; real blocks keep a 500 nm pitch, and this is not from the
 change. By the helper's hand RC figures at tt no node of the plate driver became too weak: the
 slowest, the pull-up's gate at 20 um, gains 20 to 60 ps against a plate edge of about 2 ns.
+
+Findings on the documents after the second drive-power cut
+----------------------------------------------------------
+
+.. list-table::
+   :widths: 70 30
+
+   * - Start-up from VNEG at 0 V (ff_hot, 1.95 V): MNA conducts in the first B half, so the
+       switches overlap; a supply dropout of microseconds does not assert the power-on reset
+       again.
+     - documents narrowed; kulpumpsizer:case:startup_gap

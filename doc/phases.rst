@@ -67,7 +67,8 @@ One period in steady state, with one delay step t between events (not to scale):
 
 P3 falls with the falling request at the clock edge, the plates move one step later, and P4
 rises one step after that; the falling edge of CLK mirrors the sequence. P3 and P4 are never
-high together.
+high together. This holds for the logic phases; the switches themselves overlap in the first B
+half of a start-up (section Results).
 
 Enable and disable
 ^^^^^^^^^^^^^^^^^^
@@ -82,8 +83,10 @@ VSS (-0.81 V in the idle operating point with VNEG at -1.5 V, tt), and without t
 that first fall took NA 1.1 to 1.4 V below VNEG in schematic runs at tt. MNB stays off during the precharge, so VNEG does not
 share charge with NB, and MPB sets NB to VSS in the A half that follows.
 KEEP stays high from the first register until the phase register is idle, so the ring runs on
-until then. A pulse on EN that spans no rising edge changes nothing. The power-on reset holds
-every register clear and both plates low until the delay bias runs.
+until then. A pulse on EN that spans no rising edge changes nothing. On a power-up from a
+discharged cell, the power-on reset holds every register clear and both plates low until the
+delay bias runs. A supply dropout of a few microseconds does not assert it again, and the
+registers resume in the state they held.
 
 Circuit
 -------
@@ -204,9 +207,9 @@ drive-power cut).
      - 4.55
      - 4.55
 
-The least gap is always a plate's 90% point to its pfet turning on, and it is 4.55 ns or more
-at every corner, against the 2 ns that the buffer is sized for and the row's 1 ns. After the
-first cut (clean-clone .ci/run of that change) it was 2.88 ns at ff_cold, 4.28 ns at tt and
+The least gap is always a plate's 90% point to its pfet turning on, and over the last eight
+periods, in steady state, it is 4.55 ns or more at every corner, against the 2 ns that the
+buffer is sized for and the row's 1 ns. After the first cut (clean-clone .ci/run of that change) it was 2.88 ns at ff_cold, 4.28 ns at tt and
 3.82 ns at ss_cold. Less wiring on the delay nodes shortened each step, three bias pfets
 instead of two lengthened it by about half, and the switches are now off for 17.9 ns at tt and
 35.5 ns at ss_cold around each edge (6.5 us runs; the 7 us runs gave the same within 0.3 ns). Trial runs at ff_cold before the final layout gave 2.05 ns
@@ -227,7 +230,10 @@ VNEG at -1.25 V, and its first period gave 0.53 ns (TB risen to MPB on) where ev
 period gave 13.7 ns or more. The bench therefore runs 6.5 us, so that the last eight periods
 start at 2.8 us at ss_cold, past the period that gave 13.7 ns from 2.6 us. A 7 us run does the
 same with one more period to spare, but it brought the clean-clone .ci/run to about an hour. The gap during the start-up itself is the start-up
-bench's to judge (kulpumpsizer:case:startup_gap).
+bench's to judge (kulpumpsizer:case:startup_gap). It fails there: with the three extracted cells
+joined as the top cell will join them and no load, a start-up from VNEG at 0 V at ff_hot and
+1.95 V leaves MNA on when MPA and MNB turn on in the first B half, because GNA's off level was
+set against VNEG before VNEG fell and MCNA pulls it down only at the next plate edge.
 
 Hand calculation of the delay step
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
