@@ -1160,8 +1160,8 @@ join would give met2 spacing errors; real blocks keep a 500 nm pitch, and this i
 change. By the helper's hand RC figures at tt no node of the plate driver became too weak: the
 slowest, the pull-up's gate at 20 um, gains 20 to 60 ps against a plate edge of about 2 ns.
 
-Findings on the documents after the second drive-power cut
-----------------------------------------------------------
+Findings after the second drive-power cut
+-----------------------------------------
 
 .. list-table::
    :widths: 70 30

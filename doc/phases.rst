@@ -209,8 +209,8 @@ drive-power cut).
 
 The least gap is always a plate's 90% point to its pfet turning on, and over the last eight
 periods, in steady state, it is 4.55 ns or more at every corner, against the 2 ns that the
-buffer is sized for and the row's 1 ns. After the first cut (clean-clone .ci/run of that change) it was 2.88 ns at ff_cold, 4.28 ns at tt and
-3.82 ns at ss_cold. Less wiring on the delay nodes shortened each step, three bias pfets
+buffer is sized for and the row's 1 ns. After the first cut (clean-clone .ci/run of that
+change) it was 2.88 ns at ff_cold, 4.28 ns at tt and 3.82 ns at ss_cold. Less wiring on the delay nodes shortened each step, three bias pfets
 instead of two lengthened it by about half, and the switches are now off for 17.9 ns at tt and
 35.5 ns at ss_cold around each edge (6.5 us runs; the 7 us runs gave the same within 0.3 ns). Trial runs at ff_cold before the final layout gave 2.05 ns
 with two bias pfets and 3.87 ns with three. VNEG reaches -1.71 V at tt, -1.47 V at ss_cold and
@@ -229,11 +229,11 @@ whose gate rests at its off level conducts by the definition, as the phase study
 VNEG at -1.25 V, and its first period gave 0.53 ns (TB risen to MPB on) where every later
 period gave 13.7 ns or more. The bench therefore runs 6.5 us, so that the last eight periods
 start at 2.8 us at ss_cold, past the period that gave 13.7 ns from 2.6 us. A 7 us run does the
-same with one more period to spare, but it brought the clean-clone .ci/run to about an hour. The gap during the start-up itself is the start-up
-bench's to judge (kulpumpsizer:case:startup_gap). It fails there: with the three extracted cells
-joined as the top cell will join them and no load, a start-up from VNEG at 0 V at ff_hot and
-1.95 V leaves MNA on when MPA and MNB turn on in the first B half, because GNA's off level was
-set against VNEG before VNEG fell and MCNA pulls it down only at the next plate edge.
+same with one more period to spare, but it brought the clean-clone .ci/run to about an hour.
+The gap during the start-up itself is the start-up bench's to judge. It fails there: with the
+three extracted cells joined as the top cell will join them and no load, a start-up from VNEG
+at 0 V at ff_hot and 1.95 V leaves MNA on when MPA and MNB turn on in the first B half
+(cause in kulpumpsizer:case:startup_gap).
 
 Hand calculation of the delay step
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
